@@ -1,0 +1,37 @@
+* Channel with its loops brought out
+
+* Wired as charge_amplifier, except that the OTA inputs (inp, inn) are apart
+* from the virtual grounds (vgp, vgn) and the OTA's cmfb pin (cmfb_amp) is
+* apart from the CMFB block's output (cmfb_loop). A bench joins them through
+* its probes. vbcm is brought out for the bench's DC path of the CMFB node.
+.subckt static_channel vgp vgn inp inn cmfb_loop cmfb_amp vbcm mass outp outn clk en ibias vcm vr
++ vdd vss
+
+* phases
+xphase clk en p1 p1b p1e p1eb p2 p2b sample vdd vss phase_generator
+
+* amplifier and its common-mode loop
+xota inp inn outp outn cmfb_amp vbcm ibias en vdd vss ota
+xcmfb outp outn cmfb_loop vcm vbcm p1 p1b p2 p2b vdd vss sc_cmfb
+
+* feedback and reference capacitors
+xcaps vgp vgn c2p c2n ref vss cap_array
+
+* switches
+xreset_p outn vgp p1e p1eb vdd vss tg_switch
+xreset_n outp vgn p1e p1eb vdd vss tg_switch
+xhold_p vcm c2p p1 p1b vdd vss tg_switch
+xhold_n vcm c2n p1 p1b vdd vss tg_switch
+xtransfer_p outn c2p p2 p2b vdd vss tg_switch
+xtransfer_n outp c2n p2 p2b vdd vss tg_switch
+
+* excitation
+xdrive_mass p1b mass vr vdd vss excitation_driver
+xdrive_ref p1 ref vr vdd vss excitation_driver
+
+* loads of the converter
+xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xloads sample vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+.ends static_channel

@@ -1,0 +1,96 @@
+* Two-phase clock generator
+.subckt phase_generator clk en p1 p1b p1e p1eb p2 p2b p2e vdd vss
+
+* Invert the clock
+xmn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock line
+xmp_clk_b clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load on the clock line
+
+* Gate phase 1 with clk, en and p2
+* phase1 falls at once when clk falls and ramps up through the long PMOS once p2 has fallen, which sets the p2 to p1e gap.
+xmn_phase1_clk phase1 clk_b phase1_stack vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall into the ramp capacitor
+xmn_phase1_en phase1_stack en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast fall into the ramp capacitor
+xmn_phase1_p2 phase1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds phase1 low after clk rises
+xmp_phase1_clk phase1_pull clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the snap current
+xmp_phase1_en phase1_pull en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold only
+xmp_phase1_p2 phase1 p2 phase1_pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um channel sets the gap ramp
+xcap_phase1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 54 fF ramp capacitor
+* Snap phase1 high once phase1_b starts to fall, so that p1e gets a short edge from a slow ramp.
+* The snap device hangs from phase1_pull, which is cut off while clk is low, so it never fights the pull-down.
+xmp_phase1_snap phase1 phase1_b phase1_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than the ramp device
+
+* Drive p1e and p1eb
+xmn_phase1_b phase1_b phase1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ predriver for p1e
+xmp_phase1_b phase1_b phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ predriver for p1e
+xmn_phase1_buf phase1_buf phase1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p1eb and the delay stage
+xmp_phase1_buf phase1_buf phase1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p1eb and the delay stage
+xmn_p1e p1e phase1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 fF, 0.7 ns edges at ss_cold
+xmp_p1e p1e phase1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 fF, 0.7 ns edges at ss_cold
+xmn_p1eb p1eb phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 fF, 0.7 ns edges at ss_cold
+xmp_p1eb p1eb phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 fF, 0.7 ns edges at ss_cold
+
+* Delay the fall of p1 behind p1e
+xmn_delay1 delay1 phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, p1 rises soon after p1e
+xmp_delay1 delay1 phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the p1e lead
+xcap_delay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, 1.7 ns lead at ff
+xmn_late1 late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the p1b driver directly
+xmp_late1 late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the p1b driver directly
+xmn_late1_b late1_b late1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p1
+xmp_late1_b late1_b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p1
+
+* Drive p1 and p1b
+xmn_p1 p1 late1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 250 fF, 0.6 ns edges at ss_cold
+xmp_p1 p1 late1_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 fF, 0.6 ns edges at ss_cold
+xmn_p1b p1b late1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 250 fF, 0.7 ns edges at ss_cold
+xmp_p1b p1b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 fF, 0.7 ns edges at ss_cold
+
+* Gate phase 2 with clk, en and p1b
+* phase2_b ramps down through the long NMOS once p1b has risen, which sets the p1 to p2 gap.
+* It ramps up through the clock PMOS when clk rises, which sets the strobe lead.
+xmn_phase2_clk phase2_b clk_b phase2_stack1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, the long device limits the current
+xmn_phase2_en phase2_stack1 en phase2_stack2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, the long device limits the current
+xmn_phase2_p1b phase2_stack2 p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 um channel sets the gap ramp
+xmp_phase2_clk phase2_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ sets the strobe lead with the gate load
+xmp_phase2_en phase2_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold only
+xmp_phase2_p1b phase2_b p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds phase2_b high until p1 falls
+* Load phase2_b with PMOS gate capacitance rather than a MIM capacitor. The channel is inverted only below
+* vdd - |Vtp|, so the load shrinks at the slow corners and the strobe lead spreads about 1.6 to 1 instead of 3.7 to 1.
+xmp_phase2_load vdd phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=9.5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ about 0.7 pF when inverted
+
+* Drive p2 and p2b
+* p2b lags p2 by one stage, so that p2e rises inside p2.
+xmn_phase2 phase2 phase2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ramp
+xmp_phase2 phase2 phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load on the ramp
+xmn_drive2_b drive2_b phase2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p2
+xmp_drive2_b drive2_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p2
+xmn_drive2 drive2 drive2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p2b
+xmp_drive2 drive2 drive2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p2b
+xmn_p2 p2 drive2_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 200 fF, 0.6 ns edges at ss_cold
+xmp_p2 p2 drive2_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 fF, 0.6 ns edges at ss_cold
+xmn_p2b p2b drive2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 200 fF, 0.6 ns edges at ss_cold
+xmp_p2b p2b drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 fF, 0.6 ns edges at ss_cold
+
+* Gate the strobe
+* p2e falls straight from the rising clock, ahead of p2 by the phase2_b ramp.
+xmn_strobe_clk p2e clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF, 0.4 ns fall at ss_cold
+xmn_strobe_p2b p2e p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF, 0.5 ns fall at ss_cold
+xmp_strobe_clk strobe_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 0.6 ns rise at ss_cold
+xmp_strobe_p2b p2e p2b strobe_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 0.6 ns rise at ss_cold
+
+* Add estimated wire loads, removed once the block is drawn
+cwire_clk_b clk_b vss 5f $ estimated wire load
+cwire_phase1 phase1 vss 5f $ estimated wire load
+cwire_phase1_stack phase1_stack vss 5f $ estimated wire load
+cwire_phase1_pull phase1_pull vss 5f $ estimated wire load
+cwire_phase1_b phase1_b vss 5f $ estimated wire load
+cwire_phase1_buf phase1_buf vss 5f $ estimated wire load
+cwire_delay1 delay1 vss 5f $ estimated wire load
+cwire_late1 late1 vss 5f $ estimated wire load
+cwire_late1_b late1_b vss 5f $ estimated wire load
+cwire_phase2_b phase2_b vss 5f $ estimated wire load
+cwire_phase2_stack1 phase2_stack1 vss 5f $ estimated wire load
+cwire_phase2_stack2 phase2_stack2 vss 5f $ estimated wire load
+cwire_phase2 phase2 vss 5f $ estimated wire load
+cwire_drive2_b drive2_b vss 5f $ estimated wire load
+cwire_drive2 drive2 vss 5f $ estimated wire load
+cwire_strobe_mid strobe_mid vss 5f $ estimated wire load
+.ends phase_generator
