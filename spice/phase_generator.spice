@@ -53,7 +53,8 @@ xmp_phase2_clk phase2_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.
 xmp_phase2_en phase2_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold only
 xmp_phase2_p1b phase2_b p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds phase2_b high until p1 falls
 * Load phase2_b with PMOS gate capacitance rather than a MIM capacitor. The channel is inverted only below
-* vdd - |Vtp|, so the load shrinks at the slow corners and the strobe lead spreads about 1.6 to 1 instead of 3.7 to 1.
+* vdd - |Vtp|, so the load shrinks at the slow corners. The strobe lead then spreads 1.65 to 1 over the corners
+* against 3.7 to 1 with a MIM capacitor.
 xmp_phase2_load vdd phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=9.5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ about 0.7 pF when inverted
 
 * Drive p2 and p2b
@@ -72,7 +73,7 @@ xmp_p2b p2b drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.17
 * Gate the strobe
 * p2e falls straight from the rising clock, ahead of p2 by the phase2_b ramp.
 xmn_strobe_clk p2e clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF, 0.4 ns fall at ss_cold
-xmn_strobe_p2b p2e p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF, 0.5 ns fall at ss_cold
+xmn_strobe_p2b p2e p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps p2e low outside p2
 xmp_strobe_clk strobe_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 0.6 ns rise at ss_cold
 xmp_strobe_p2b p2e p2b strobe_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 0.6 ns rise at ss_cold
 
