@@ -1,4 +1,9 @@
 * Channel start values
-* The CMFB node and the virtual grounds are reached only by capacitors, so
-* they start near their working levels instead of at an arbitrary point.
-.ic v(xbench.xdut.cmfb)=0.8 v(stp)=0.9 v(stn)=0.9
+
+* The CMFB node is reached only by capacitors. At the operating point it is
+* held where the switched capacitors hold it in steady state, at vbcm plus the
+* output common-mode error, so that the first cycles do not go into settling
+* the common mode. The path opens 1 ns into the run. The virtual grounds
+* start at vcm.
+bstart 0 xbench.xdut.cmfb i = (time < 1n) ? 1e-3 * (v(xbench.xdut.vbcm) + (v(outp) + v(outn)) / 2 - v(xbench.vcm) - v(xbench.xdut.cmfb)) : 0
+.ic v(stp)=0.9 v(stn)=0.9

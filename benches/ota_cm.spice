@@ -34,8 +34,8 @@ set num_threads=1
 echo "ota_cm: input common mode 0.82 V"
 alter vvicm dc=0.82
 op
-let gm_0p82_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_0p82_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_0p82_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_0p82_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_0p82_mv = 1e3*v(xdut.tail)
 echo "gm_0p82_us = $&gm_0p82_us"
 echo "gm_inn_0p82_us = $&gm_inn_0p82_us"
@@ -49,8 +49,8 @@ set gain_0p82 = $&gain_0p82_db
 echo "ota_cm: input common mode 0.85 V"
 alter vvicm dc=0.85
 op
-let gm_0p85_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_0p85_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_0p85_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_0p85_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_0p85_mv = 1e3*v(xdut.tail)
 echo "gm_0p85_us = $&gm_0p85_us"
 echo "gm_inn_0p85_us = $&gm_inn_0p85_us"
@@ -64,8 +64,8 @@ set gain_0p85 = $&gain_0p85_db
 echo "ota_cm: input common mode 0.88 V"
 alter vvicm dc=0.88
 op
-let gm_0p88_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_0p88_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_0p88_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_0p88_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_0p88_mv = 1e3*v(xdut.tail)
 echo "gm_0p88_us = $&gm_0p88_us"
 echo "gm_inn_0p88_us = $&gm_inn_0p88_us"
@@ -79,8 +79,8 @@ set gain_0p88 = $&gain_0p88_db
 echo "ota_cm: input common mode 0.90 V"
 alter vvicm dc=0.90
 op
-let gm_0p90_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_0p90_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_0p90_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_0p90_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_0p90_mv = 1e3*v(xdut.tail)
 echo "gm_0p90_us = $&gm_0p90_us"
 echo "gm_inn_0p90_us = $&gm_inn_0p90_us"
@@ -94,8 +94,8 @@ set gain_0p90 = $&gain_0p90_db
 echo "ota_cm: input common mode 0.93 V"
 alter vvicm dc=0.93
 op
-let gm_0p93_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_0p93_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_0p93_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_0p93_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_0p93_mv = 1e3*v(xdut.tail)
 echo "gm_0p93_us = $&gm_0p93_us"
 echo "gm_inn_0p93_us = $&gm_inn_0p93_us"
@@ -109,8 +109,8 @@ set gain_0p93 = $&gain_0p93_db
 echo "ota_cm: input common mode 0.96 V"
 alter vvicm dc=0.96
 op
-let gm_0p96_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_0p96_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_0p96_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_0p96_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_0p96_mv = 1e3*v(xdut.tail)
 echo "gm_0p96_us = $&gm_0p96_us"
 echo "gm_inn_0p96_us = $&gm_inn_0p96_us"
@@ -124,8 +124,8 @@ set gain_0p96 = $&gain_0p96_db
 echo "ota_cm: input common mode 1.00 V"
 alter vvicm dc=1.00
 op
-let gm_1p00_us = 1e6*@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-let gm_inn_1p00_us = 1e6*@m.xdut.xinn.msky130_fd_pr__nfet_01v8[gm]
+let gm_1p00_us = 1e6*(@m.xdut.xinp0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinp5.msky130_fd_pr__nfet_01v8[gm])
+let gm_inn_1p00_us = 1e6*(@m.xdut.xinn0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn3.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn4.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xinn5.msky130_fd_pr__nfet_01v8[gm])
 let tail_1p00_mv = 1e3*v(xdut.tail)
 echo "gm_1p00_us = $&gm_1p00_us"
 echo "gm_inn_1p00_us = $&gm_inn_1p00_us"

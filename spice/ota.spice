@@ -13,12 +13,27 @@ xnb_pass nbias en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xnb_off nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the mirror gates low when off
 
 * mirror the tail, six units
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; 6 fingers of 10/1, weak inversion, saturates at 0.1 V for vicm 0.82 V
+xtail0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, saturates at 0.1 V for vicm 0.82 V
+xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
+xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
+xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
+xtail4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
+xtail5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
 
 * sense the inputs, six units a side
 * The inp side folds into outn, so outp - outn follows inp - inn.
-xinp fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.75 nf=6 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; 6 fingers of 6/0.75, weak inversion for gm and low Vgs at ss_cold
-xinn fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=36 l=0.75 nf=6 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; 6 fingers of 6/0.75, input unit
+xinp0 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; weak inversion for gm and low Vgs at ss_cold
+xinp1 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit, 5 uA
+xinp2 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinp3 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinp4 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinp5 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinn0 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinn1 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinn2 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinn3 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinn4 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinn5 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
 
 * derive the PMOS gate bias
 xpb_feed pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit, 10 uA
@@ -26,31 +41,49 @@ xpb_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=1.5 ad=6.264 as=6
 xpb_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the gates high when off
 
 * source the fold currents, three units a side
-xtop_n fold_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=1.5 nf=3 ad=31.32 as=31.32 pd=217.74 ps=217.74 ; 3 fingers of 36/1.5, top unit, 15 uA, Vdsat 0.16 V at ss_hot
-xtop_p fold_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=108 l=1.5 nf=3 ad=31.32 as=31.32 pd=217.74 ps=217.74 ; 3 fingers of 36/1.5, top unit
+xtop_n0 fold_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit, 15 uA, Vdsat 0.16 V at ss_hot
+xtop_n1 fold_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit
+xtop_n2 fold_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit
+xtop_p0 fold_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit
+xtop_p1 fold_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit
+xtop_p2 fold_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit
 
 * fold into the outputs
-xpcas_n outn pcasc fold_n vdd sky130_fd_pr__pfet_01v8 w=90 l=0.75 nf=3 ad=26.1 as=26.1 pd=181.74 ps=181.74 ; 3 fingers of 30/0.75, cascode unit, 5 uA, Vdsat 0.1 V at ss_hot
-xpcas_p outp pcasc fold_p vdd sky130_fd_pr__pfet_01v8 w=90 l=0.75 nf=3 ad=26.1 as=26.1 pd=181.74 ps=181.74 ; 3 fingers of 30/0.75, cascode unit
+xpcas_n0 outn pcasc fold_n vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit, 5 uA, Vdsat 0.1 V at ss_hot
+xpcas_n1 outn pcasc fold_n vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
+xpcas_n2 outn pcasc fold_n vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
+xpcas_p0 outp pcasc fold_p vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
+xpcas_p1 outp pcasc fold_p vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
+xpcas_p2 outp pcasc fold_p vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
 
 * cascode the sinks
-xncas_n outn ncasc sink_n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 3 fingers of 4/1, cascode unit, 5 uA, long for gm*ro
-xncas_p outp ncasc sink_p vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 3 fingers of 4/1, cascode unit
+xncas_n0 outn ncasc sink_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit, 5 uA, long for gm*ro
+xncas_n1 outn ncasc sink_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
+xncas_n2 outn ncasc sink_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
+xncas_p0 outp ncasc sink_p vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
+xncas_p1 outp ncasc sink_p vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
+xncas_p2 outp ncasc sink_p vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
 
 * sink the output currents under CMFB control
-xsink_n sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 3 fingers of 2/2, sink unit, 5 uA, strong inversion for low noise
-xsink_p sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 3 fingers of 2/2, sink unit
+xsink_n0 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit, 5 uA, strong inversion for low noise
+xsink_n1 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
+xsink_n2 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
+xsink_p0 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
+xsink_p1 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
+xsink_p2 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
 
 * bias the PMOS cascodes
 * The drop device runs at the edge of saturation, so the top Vsd tracks the Vdsat of the top units (0.18 V at ss_cold, 0.25 V at ss_hot).
 xpc_drop pcasc_drop pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; sets the top Vsd at 10 uA
-xpc_diode pcasc pcasc pcasc_drop vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 nf=2 ad=17.4 as=17.4 pd=121.16 ps=121.16 ; 2 fingers of 30/0.75, cascode unit, copies the cascode Vsg
+xpc_diode0 pcasc pcasc pcasc_drop vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit, copies the cascode Vsg
+xpc_diode1 pcasc pcasc pcasc_drop vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
 xpc_feed pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit, 10 uA
 xpc_off pcasc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the gate high when off
 
 * bias the NMOS cascodes
 xnc_feed ncasc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=1.5 ad=6.264 as=6.264 pd=43.78 ps=43.78 ; same as the bias diode, 10 uA
-xnc_diode ncasc ncasc ncasc_drop vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 ; 2 fingers of 4/1, cascode unit, copies the cascode Vgs
+xnc_diode0 ncasc ncasc ncasc_drop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit, copies the cascode Vgs
+xnc_diode1 ncasc ncasc ncasc_drop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
 xnc_drop ncasc_drop ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the sink Vds near 1.4 Vdsat
 xnc_off ncasc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the gate low when off
 
