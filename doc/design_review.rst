@@ -97,7 +97,7 @@ Cases of the second review
      - What it showed
    * - 1
      - The converter has no signal that tells it when to sample. It held for the plan, whose port table had no strobe, which was seen by reading the table.
-     - The phase_generator gives p2e, which falls ahead of p2, and the top level buffers it to the output `sample`, loaded with 50 fF in the benches. Every channel bench reads its samples at the falling edge of `sample`.
+     - The phase_generator drives its output p2e, which falls ahead of p2 and is sized for 50 fF, straight to the top-level output `sample`. The benches load it with 50 fF. Every channel bench reads its samples at the falling edge of `sample`.
      - Row strobe_lead (phase bench): `sample` falls 2 ns to 6 ns before p2 at every corner.
      - Whole run: 2.75 ns (ff_hot) to 4.53 ns (ss_cold). The channel rows above are all read at the strobe.
    * - 2
