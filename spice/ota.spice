@@ -13,7 +13,7 @@ xnb_pass nbias en ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xnb_off nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the mirror gates low when off
 
 * mirror the tail, six units
-xtail0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion, saturates at 0.1 V for vicm 0.82 V
+xtail0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit, 10 uA, weak inversion, saturates at 0.1 V for vicm 0.82 V
 xtail1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
 xtail2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
 xtail3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
@@ -22,8 +22,8 @@ xtail5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 * sense the inputs, six units a side
 * The inp side folds into outn, so outp - outn follows inp - inn.
-xinp0 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; weak inversion for gm and low Vgs at ss_cold
-xinp1 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit, 5 uA
+xinp0 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit, 5 uA, weak inversion for gm and low Vgs at ss_cold
+xinp1 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
 xinp2 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
 xinp3 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
 xinp4 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
