@@ -2,8 +2,11 @@
 
 CONFIG := signoff/hosta_charge.toml
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUT_CELLS := $(patsubst layout/%.tcl,build/layout/%.mag,$(LAYOUT_SCRIPTS))
 
-.PHONY: channel test signoff clean
+.PHONY: channel test signoff layout crossings clean
 
 # the channel at the typical corner
 channel:
@@ -12,6 +15,23 @@ channel:
 # measurement tests
 test:
 	$(PYTHON) -m pytest -q tests
+
+# drawn cells, each from its own script
+layout: $(LAYOUT_CELLS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "layout: $*"
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: $* was not written, see build/layout/$*.log" >&2; exit 1; }
+
+# block benches and the channel at the crossings outside CI
+CROSSING_CORNERS := ss_caplow_cold,ss_caplow_hot,ff_low_cold,ff_low_hot,ff_caphigh_cold,ff_caphigh_hot
+CROSSING_BENCHES := ota_cm ota_ac switch_ron driver phase cap_values stability channel
+JOBS ?= 2
+crossings: layout
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS)
 
 # the whole sign-off
 signoff:

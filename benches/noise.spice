@@ -1,21 +1,48 @@
 hosta-charge channel: noise per sample, estimate from .noise
 .include static_pair.spice
 
+* Island capacitance probes
+* The array, an OTA at its operating point and an open reset switch are
+* measured at their ports, so a drawn cell brings its extracted capacitance.
+* array with each virtual ground driven in turn and every bottom plate held
+xcaps_probe cap_vgp cap_vgn cap_c2p cap_c2n cap_ref 0 cap_array
+vcap_vgp cap_vgp 0 dc 0.9 ac 0
+vcap_vgn cap_vgn 0 dc 0.9 ac 0
+vcap_c2p cap_c2p 0 dc 0.9
+vcap_c2n cap_c2n 0 dc 0.9
+vcap_ref cap_ref 0 dc 0
+
+* OTA in a DC-only loop, inputs driven in antiphase, outputs held for AC
+ibias_probe vdd ota_ibias 10u
+xota_probe ota_inp ota_inn ota_outp ota_outn ota_cmfb ota_vbcm ota_ibias en2 vdd 0 ota
+eota_fbp ota_fbp 0 vol='v(ota_outp)'
+eota_fbn ota_fbn 0 vol='v(ota_outn)'
+rota_fbp ota_fbp ota_gn 1e9 noisy=0
+rota_fbn ota_fbn ota_gp 1e9 noisy=0
+vota_inp ota_inp ota_gp dc 0 ac 0
+vota_inn ota_inn ota_gn dc 0 ac 0
+eota_cm ota_cmfb 0 vol='v(ota_vbcm) + 0.5*(v(ota_outp) + v(ota_outn)) - 0.9'
+cota_holdp ota_outp 0 1
+cota_holdn ota_outn 0 1
+cota_gp ota_gp 0 1
+cota_gn ota_gn 0 1
+
+* reset switch held open, island side driven
+xsw_probe sw_a sw_b sw_clk sw_clkb vdd 0 tg_switch
+vsw_a sw_a 0 0.9
+vsw_b sw_b 0 dc 0.9 ac 0
+vsw_clk sw_clk 0 0
+vsw_clkb sw_clkb 0 {vdd}
+
 * Island charge of each virtual ground in the reset copy, over the island's
 * whole capacitance: the node's own noise less that of every driven plate,
 * each weighted by its share. The reset switches freeze this when they open.
-.param unit = {sw_cap_mim_ca * (7.76 + sw_cap_mim_dw * 1e6) * (7.76 + sw_cap_mim_dw * 1e6)}
-.param feedback = {6 * unit}
-.param reference = {8 * unit}
-.param plate = 1p
-.param stator = 1p
-.param amplifier = 0.1p
-.param island = {feedback + reference + plate + stator + amplifier}
-bislandp islandp 0 v = v(vgp1) - ({feedback} * v(xp1.c2p) + {plate} * v(mass1) + {reference} * v(xp1.ref)) / {island}
-bislandn islandn 0 v = v(vgn1) - ({feedback} * v(xp1.c2n) + {plate} * v(mass1) + {reference} * v(xp1.ref)) / {island}
-* capacitances for the report
-vfeedback feedback_value 0 {feedback}
-visland island_value 0 {island}
+* The shares are set from the probes before the noise runs.
+vshare_c2 share_c2 0 0
+vshare_plate share_plate 0 0
+vshare_ref share_ref 0 0
+bislandp islandp 0 v = v(vgp1) - v(share_c2) * v(xp1.c2p) - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
+bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
 
 .tran 1n 7u 0 20n
 .options sparse
@@ -34,14 +61,72 @@ foreach copy p1 p2
     alter rforce_{$copy}{$switch} = 1e9
   end
 end
+let vr_level = v(vr2)[last]
+set vr_level = "$&vr_level"
 
-* Low frequencies are left out: the double sampling removes them below fs/10.
-let feedback_f = v(feedback_value)[0]
-let island_f = v(island_value)[0]
-let sens = 2 * v(vr2)[last] / feedback_f
+* measure the island parts at 1 MHz, P side then N side
+alter @vvcm[acmag] = 0
+alter @vcap_vgp[acmag] = 1
+alter @vota_inp[acmag] = 0.5
+alter @vota_inn[acmag] = 0.5
+alter @vota_inn[acphase] = 180
+alter @vsw_b[acmag] = 1
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let part = abs(imag(i(vcap_c2p)))/omega
+set c2p = "$&part"
+let part = abs(imag(i(vcap_ref)))/omega
+set crefp = "$&part"
+let part = abs(imag(i(vcap_vgp)))/omega
+set arrayp = "$&part"
+let part = abs(imag(i(vcap_vgn)))/omega
+set couple = "$&part"
+let part = abs(imag(i(vota_inp)))/(0.5*omega)
+set amplifier = "$&part"
+let part = abs(imag(i(vsw_b)))/omega
+set switch = "$&part"
+alter @vcap_vgp[acmag] = 0
+alter @vcap_vgn[acmag] = 1
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let part = abs(imag(i(vcap_c2n)))/omega
+set c2n = "$&part"
+let part = abs(imag(i(vcap_ref)))/omega
+set crefn = "$&part"
+alter @vcap_vgn[acmag] = 0
+alter @vota_inp[acmag] = 0
+alter @vota_inn[acmag] = 0
+alter @vsw_b[acmag] = 0
+alter @vvcm[acmag] = 1
+
+* The virtual grounds move in antiphase, so the coupling between them counts twice.
+* The sensor plate, the stator parasitic and the 20 fF wire are the bench's own.
+let plate = 1e-12
+let feedback_f = 0.5*($c2p + $c2n)
+let reference_f = 0.5*($crefp + $crefn)
+let island_f = $arrayp + $couple + $amplifier + $switch + plate + 1e-12 + 20e-15
+let sens = 2*$vr_level/feedback_f
+let c2_ff = 1e15*feedback_f
+let cref_ff = 1e15*reference_f
+let island_ff = 1e15*island_f
+let amplifier_ff = 1e15*$amplifier
+let switch_ff = 1e15*$switch
+echo "c2_ff = $&c2_ff"
+echo "cref_ff = $&cref_ff"
+echo "island_amplifier_ff = $&amplifier_ff"
+echo "island_switch_ff = $&switch_ff"
+echo "island_ff = $&island_ff"
+let share = feedback_f/island_f
+alter vshare_c2 dc = $&share
+let share = plate/island_f
+alter vshare_plate dc = $&share
+let share = reference_f/island_f
+alter vshare_ref dc = $&share
 set feedback_text = "$&feedback_f"
 set island_text = "$&island_f"
 set sens_text = "$&sens"
+
+* Low frequencies are left out: the double sampling removes them below fs/10.
 noise v(islandp, islandn) vvcm dec 20 50k 1g
 set reset_text = "$&onoise_total"
 noise v(outp2, outn2) vvcm dec 20 50k 1g

@@ -102,6 +102,13 @@ vsw_out out_s vcm_s 1m
 vsw_cmfb cmfb_s vbcm_s 1m
 evb vbcm_s 0 vol='v(vcm_s)'
 
+* measure Cs at the ports: p1 closed, the two Cs in parallel between vcm and vbcm
+xcs out_c out_c cmfb_c vcm_c vbcm_c p_on p_off p_off p_on vdd 0 sc_cmfb
+vcs_out out_c 0 0.9
+vcs_cmfb cmfb_c 0 0.8
+vcs_vcm vcm_c 0 dc 0.9 ac 1
+vcs_vbcm vbcm_c 0 0.8
+
 * start the Newton iterations near the bias point
 * Without these the operating point needs gmin stepping at every analysis.
 .nodeset v(vbcm_a)=0.8 v(xa.pbias)=0.6 v(xa.nbias)=0.65
@@ -110,6 +117,13 @@ evb vbcm_s 0 vol='v(vcm_s)'
 
 .control
 set num_threads=1
+
+* Cs first, while only the open-loop copy is excited
+echo "ota_ac: CMFB sampling capacitor"
+ac lin 1 1meg 1meg
+let cs_ff = 1e15*abs(imag(i(vcs_vbcm)))/(2*2*pi*1e6)
+echo "cs_ff = $&cs_ff"
+set cs_ff = $&cs_ff
 
 echo "ota_ac: open loop at vod = 0"
 op
@@ -213,9 +227,7 @@ echo "pm_reset_deg = $&pm_reset_deg"
 echo "pm_cm_reset_deg = $&pm_cm_reset_deg"
 
 echo "ota_ac: CMFB switch resistance from 0.55 V to 1.25 V"
-let cs_ff = @c.xs.xcs_p.c1[capacitance]*1e15
-echo "cs_ff = $&cs_ff"
-set cs = $&cs_ff
+set cs = $cs_ff
 dc vsw_level 0.55 1.25 0.01
 let ron_out = 1m/i(vsw_out)
 let ron_cmfb = 1m/i(vsw_cmfb)

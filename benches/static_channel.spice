@@ -34,4 +34,15 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xloads sample vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
+* estimated loads of the wires between blocks
+cwire_vgp vgp vss 20f
+cwire_vgn vgn vss 20f
+cwire_outp outp vss 20f
+cwire_outn outn vss 20f
+cwire_cmfb cmfb_amp vss 5f
+cwire_vbcm vbcm vss 5f
+cwire_c2p c2p vss 5f
+cwire_c2n c2n vss 5f
+cwire_ref ref vss 5f
+
 .ends static_channel

@@ -3,6 +3,14 @@
 .include static_channel.spice
 .include mems_sensor.spice
 
+* Blocks that the configuration does not list come from their schematics.
+.include ../spice/ota.spice
+.include ../spice/sc_cmfb.spice
+.include ../spice/tg_switch.spice
+.include ../spice/cap_array.spice
+.include ../spice/excitation_driver.spice
+.include ../spice/phase_generator.spice
+
 * supplies and references, shared by both copies
 vsupply vdd 0 {vdd}
 vvr vr_src 0 {vr}

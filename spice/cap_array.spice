@@ -14,74 +14,72 @@
 *   row 4  X C D A B A D C X
 *   row 5  X X X X X X X X X
 
-* Top plates (c0) face the virtual grounds. A unit 7.76 um square is 125 fF at tt.
+* Top plates (c0) face the virtual grounds. A unit 7.53 um square is 118.0 fF in this view
+* at tt. Magic adds a plate-to-plate fringe to every unit, and the drawn array adds its own
+* wiring, so C2 reads 750 fF and Cref 1 pF as extracted.
 
 * C2P
-xr1c3 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2P
-xr1c5 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2P
-xr2c4 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2P
-xr3c4 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2P
-xr4c3 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2P
-xr4c5 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2P
+xr1c3 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2P
+xr1c5 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2P
+xr2c4 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2P
+xr3c4 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2P
+xr4c3 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2P
+xr4c5 vgp c2p sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2P
 
 * C2N
-xr1c4 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2N
-xr2c3 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2N
-xr2c5 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2N
-xr3c3 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2N
-xr3c5 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2N
-xr4c4 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one sixth of the 750 fF C2N
+xr1c4 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2N
+xr2c3 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2N
+xr2c5 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2N
+xr3c3 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2N
+xr3c5 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2N
+xr4c4 vgn c2n sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one sixth of the 750 fF C2N
 
 * CrefP
-xr1c1 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr1c7 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr2c2 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr2c6 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr3c2 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr3c6 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr4c1 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
-xr4c7 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefP
+xr1c1 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr1c7 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr2c2 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr2c6 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr3c2 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr3c6 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr4c1 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
+xr4c7 vgp ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefP
 
 * CrefN
-xr1c2 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr1c6 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr2c1 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr2c7 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr3c1 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr3c7 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr4c2 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
-xr4c6 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ one eighth of the 1 pF CrefN
+xr1c2 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr1c6 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr2c1 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr2c7 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr3c1 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr3c7 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr4c2 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
+xr4c6 vgn ref sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ one eighth of the 1 pF CrefN
 
 * Tie the dummy ring to vss
-xr0c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c1 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c2 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c3 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c4 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c5 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c6 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c7 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr0c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr1c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr1c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr2c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr2c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr3c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr3c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr4c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr4c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c1 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c2 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c3 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c4 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c5 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c6 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c7 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
-xr5c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ same unit as the core, edge match
+xr0c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c1 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c2 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c3 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c4 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c5 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c6 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c7 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr0c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr1c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr1c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr2c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr2c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr3c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr3c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr4c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr4c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c0 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c1 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c2 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c3 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c4 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c5 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c6 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c7 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
+xr5c8 vss vss sky130_fd_pr__cap_mim_m3_1 w=7.53 l=7.53 $ same unit as the core, edge match
 
-* Add estimated wire loads, removed once the array is drawn
-cwire_c2p c2p vss 5f $ estimated wire load
-cwire_c2n c2n vss 5f $ estimated wire load
-cwire_ref ref vss 5f $ estimated wire load
 .ends cap_array

@@ -26,4 +26,15 @@ xtransfer_n outp c2n p2 p2b vdd vss tg_switch
 xdrive_mass p1b mass vr vdd vss excitation_driver
 xdrive_ref p1 ref vr vdd vss excitation_driver
 
+* estimated loads of the wires between blocks
+cwire_stp stp vss 20f
+cwire_stn stn vss 20f
+cwire_outp outp vss 20f
+cwire_outn outn vss 20f
+cwire_cmfb cmfb vss 5f
+cwire_vbcm vbcm vss 5f
+cwire_c2p c2p vss 5f
+cwire_c2n c2n vss 5f
+cwire_ref ref vss 5f
+
 .ends charge_amplifier

@@ -22,18 +22,18 @@ xtail5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 * sense the inputs, six units a side
 * The inp side folds into outn, so outp - outn follows inp - inn.
-xinp0 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit, 5 uA, weak inversion for gm and low Vgs at ss_cold
-xinp1 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinp2 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinp3 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinp4 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinp5 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinn0 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinn1 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinn2 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinn3 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinn4 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
-xinn5 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit
+xinp0 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit, 5 uA, 12 um for gm/Id near weak inversion and low flicker
+xinp1 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinp2 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinp3 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinp4 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinp5 fold_n inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinn0 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinn1 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinn2 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinn3 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinn4 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
+xinn5 fold_p inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit
 
 * derive the PMOS gate bias
 xpb_feed pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit, 10 uA
@@ -65,12 +65,12 @@ xncas_p1 outp ncasc sink_p vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 p
 xncas_p2 outp ncasc sink_p vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
 
 * sink the output currents under CMFB control
-xsink_n0 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit, 5 uA, strong inversion for low noise
-xsink_n1 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
-xsink_n2 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
-xsink_p0 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
-xsink_p1 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
-xsink_p2 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
+xsink_n0 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit, 6 uA, long so that its gm adds little noise, 0.1 V above Vdsat at ss_hot
+xsink_n1 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit
+xsink_n2 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit
+xsink_p0 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit
+xsink_p1 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit
+xsink_p2 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit
 
 * bias the PMOS cascodes
 * The drop device runs at the edge of saturation, so the top Vsd tracks the Vdsat of the top units (0.18 V at ss_cold, 0.25 V at ss_hot).
@@ -84,24 +84,26 @@ xpc_off pcasc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xnc_feed ncasc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=1.5 ad=6.264 as=6.264 pd=43.78 ps=43.78 ; same as the bias diode, 10 uA
 xnc_diode0 ncasc ncasc ncasc_drop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit, copies the cascode Vgs
 xnc_diode1 ncasc ncasc ncasc_drop vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
-xnc_drop ncasc_drop ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the sink Vds near 1.4 Vdsat
+xnc_drop ncasc_drop ncasc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the sink Vds 0.1 V above its Vdsat at ss_hot
 xnc_off ncasc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the gate low when off
 
 * copy a half circuit for vbcm
 * The copy holds one unit of each device and a diode-connected sink, so vbcm is the gate voltage at which a sink unit carries a top unit's current less a tail unit's current, as in the main circuit.
 xrep_top rep_fold pbias vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; top unit
 xrep_pcas vbcm pcasc rep_fold vdd sky130_fd_pr__pfet_01v8 w=30 l=0.75 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; cascode unit
-xrep_inp rep_fold inp rep_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit, puts the tail at the same Vds
-xrep_inn rep_fold inn rep_tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; input unit, keeps the inputs balanced
+xrep_inp rep_fold inp rep_tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit, puts the tail at the same Vds
+xrep_inn rep_fold inn rep_tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; input unit, keeps the inputs balanced
 xrep_tail rep_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; mirror unit
 xrep_ncas vbcm ncasc rep_sink vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode unit
-xrep_sink rep_sink vbcm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sink unit
+xrep_sink rep_sink vbcm vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sink unit
 
-* add wire loads
-cw_inp inp vss 20f ; estimated wire load, removed once drawn
-cw_inn inn vss 20f ; estimated wire load, removed once drawn
-cw_outp outp vss 20f ; estimated wire load, removed once drawn
-cw_outn outn vss 20f ; estimated wire load, removed once drawn
+* load the outputs
+* The reset and transfer loops are single-pole, so the noise they leave on the
+* islands and outputs falls with the output capacitance, not with gm.
+xload_p outp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 ; 3 pF, sets the sampled noise, 0.2 fF at 105 C
+xload_n outn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 ; 3 pF, matches xload_p
+
+* add wire loads of the inner nodes
 cw_tail tail vss 5f ; estimated wire load, removed once drawn
 cw_fold_n fold_n vss 5f ; estimated wire load, removed once drawn
 cw_fold_p fold_p vss 5f ; estimated wire load, removed once drawn
@@ -117,7 +119,5 @@ cw_rep_fold rep_fold vss 5f ; estimated wire load, removed once drawn
 cw_rep_tail rep_tail vss 5f ; estimated wire load, removed once drawn
 cw_rep_sink rep_sink vss 5f ; estimated wire load, removed once drawn
 cw_enb enb vss 5f ; estimated wire load, removed once drawn
-cw_cmfb cmfb vss 5f ; estimated wire load, removed once drawn
-cw_vbcm vbcm vss 5f ; estimated wire load, removed once drawn
 
 .ends ota

@@ -31,10 +31,4 @@ xs2_n_out_p csn_out p2b outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xs2_n_cm_n csn_cmfb p2 cmfb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as xs1_p_vcm_n
 xs2_n_cm_p csn_cmfb p2b cmfb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; same as xs1_p_vcm_p
 
-* add wire loads
-cw_csp_out csp_out vss 5f ; estimated wire load, removed once drawn
-cw_csp_cmfb csp_cmfb vss 5f ; estimated wire load, removed once drawn
-cw_csn_out csn_out vss 5f ; estimated wire load, removed once drawn
-cw_csn_cmfb csn_cmfb vss 5f ; estimated wire load, removed once drawn
-
 .ends sc_cmfb

@@ -197,6 +197,33 @@ def test_noise_parts_add_in_power():
     assert result == pytest.approx(math.hypot(reset, transfer))
 
 
+def test_noise_floor_is_the_ktc_part():
+    total, feedback, vr = 4.05e-12, 0.75e-12, 0.9
+    floor = noise.ktc_floor_ff(total, feedback, 2 * vr / feedback, 105.0)
+    assert floor == pytest.approx(0.114, abs=0.001)
+    # four times the capacitance doubles the floor; a colder run lowers it
+    assert noise.ktc_floor_ff(4 * total, feedback, 2 * vr / feedback, 105.0) == pytest.approx(2 * floor)
+    assert noise.ktc_floor_ff(total, feedback, 2 * vr / feedback, -40.0) < floor
+
+
+def test_noise_floor_rejects_bad_input():
+    with pytest.raises(ValueError):
+        noise.ktc_floor_ff(4e-12, 0.75e-12, 2.4e12, -300.0)
+    with pytest.raises(ValueError):
+        noise.ktc_floor_ff(0.0, 0.75e-12, 2.4e12, 27.0)
+
+
+def test_noise_temperature_from_the_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    assert noise.run_temperature() == 105.0
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(ValueError):
+        noise.run_temperature()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(ValueError):
+        noise.run_temperature()
+
+
 def test_noise_rejects_bad_sensitivity():
     with pytest.raises(ValueError):
         noise.noise_ff(1e-6, 4e-12, 0.75e-12, 1e-6, 0.0)
