@@ -63,6 +63,17 @@ xprecharge vdd up release vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xrelease_hi gate vdd release vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shields release from the boosted gate
 xrelease_lo release upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate off within 1 ns
 
+* edge loads
+* An input edge couples through the gate overlaps onto these nodes while
+* neither of their devices holds them, which at ss_cold, where Vtn + |Vtp|
+* exceeds vdd, is part of every edge. Without the loads they rose 25 to
+* 41 mV above vdd there, and 13 mV with them.
+xinb_load inb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+xup_seen_load up_seen vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+xdown_seen_load down_seen vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+xup_mid_load up_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+xdown_mid_load down_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+
 * estimated wire loads, removed once the cell is drawn
 cw_inb inb vss 5f $ estimated wire load
 cw_down down vss 5f $ estimated wire load

@@ -26,7 +26,7 @@ xcpump_b pump_b clk sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, lifts pump_b to 
 * V(a) + vdd and main_n keeps Vgs near vdd over the whole range. While the
 * switch is off every node here sits at vss or vdd and none of it touches b.
 xcharge vdd pump_a top vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills top within the off phase
-xcboot top bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF, keeps Vgs above 0.9 vdd
+xcboot top bottom sky130_fd_pr__cap_mim_m3_1 w=9 l=13.5 $ 250 fF, keeps Vgs above 0.9 vdd
 xground bottom clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds bottom within 1 ns
 xinput a gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts bottom to a within 1 ns
 xlift gate lift top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, so the gate rises no faster than input follows
@@ -40,14 +40,5 @@ xlift_hold lift gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xprecharge vdd clk release vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate to 0.8 V within 1 ns
 xrelease_hi gate vdd release vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shields release from the boosted gate
 xrelease_lo release clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate off within 1 ns
-
-* estimated wire loads, removed once the cell is drawn
-cw_gate gate vss 5f $ estimated wire load
-cw_top top vss 5f $ estimated wire load
-cw_bottom bottom vss 5f $ estimated wire load
-cw_lift lift vss 5f $ estimated wire load
-cw_release release vss 5f $ estimated wire load
-cw_pump_a pump_a vss 5f $ estimated wire load
-cw_pump_b pump_b vss 5f $ estimated wire load
 
 .ends tg_switch
