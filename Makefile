@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,build/layout/%.mag,$(LAYOUT_SCRIPTS))
 
-.PHONY: channel test signoff layout crossings clean
+.PHONY: channel test signoff layout capm-check crossings clean
 
 # the channel at the typical corner
 channel:
@@ -35,6 +35,22 @@ crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  -j $(JOBS) --out build/signoff/crossings; echo "crossings: signoff sim exited $$?"
 	$(PYTHON) crossings/table.py build/signoff/crossings/spec doc/crossings.rst
+
+# MIM clearance of every drawn cell, on the GDS that Magic writes
+LAYOUT_GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_SCRIPTS))
+capm-check: $(LAYOUT_GDS)
+	@failed=0; for gds in $^; do \
+	  klayout -b -r checks/capm_clear.drc -rd input=$(CURDIR)/$$gds \
+	    -rd report=$(CURDIR)/$${gds%.gds}.capm.lyrdb > $${gds%.gds}.capm.log 2>&1; \
+	  status=$$?; grep '^capm_clear' $${gds%.gds}.capm.log; \
+	  [ $$status -eq 0 ] || { echo "capm-check: $$gds failed, see $${gds%.gds}.capm.log" >&2; failed=1; }; \
+	done; exit $$failed
+
+build/gds/%.gds: build/layout/%.mag
+	@mkdir -p build/gds
+	echo "load $*; gds write ../gds/$*.gds; quit -noprompt" > build/gds/$*.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../gds/$*.tcl > ../gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "gds: $* was not written, see build/gds/$*.log" >&2; exit 1; }
 
 # the whole sign-off
 signoff:

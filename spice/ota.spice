@@ -103,21 +103,4 @@ xrep_sink rep_sink vbcm vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=3 ad=0.725 as=0.
 xload_p outp vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 ; 3 pF, sets the sampled noise, 0.2 fF at 105 C
 xload_n outn vss sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5 ; 3 pF, matches xload_p
 
-* add wire loads of the inner nodes
-cw_tail tail vss 5f ; estimated wire load, removed once drawn
-cw_fold_n fold_n vss 5f ; estimated wire load, removed once drawn
-cw_fold_p fold_p vss 5f ; estimated wire load, removed once drawn
-cw_sink_n sink_n vss 5f ; estimated wire load, removed once drawn
-cw_sink_p sink_p vss 5f ; estimated wire load, removed once drawn
-cw_nbias nbias vss 5f ; estimated wire load, removed once drawn
-cw_pbias pbias vss 5f ; estimated wire load, removed once drawn
-cw_pcasc pcasc vss 5f ; estimated wire load, removed once drawn
-cw_pcasc_drop pcasc_drop vss 5f ; estimated wire load, removed once drawn
-cw_ncasc ncasc vss 5f ; estimated wire load, removed once drawn
-cw_ncasc_drop ncasc_drop vss 5f ; estimated wire load, removed once drawn
-cw_rep_fold rep_fold vss 5f ; estimated wire load, removed once drawn
-cw_rep_tail rep_tail vss 5f ; estimated wire load, removed once drawn
-cw_rep_sink rep_sink vss 5f ; estimated wire load, removed once drawn
-cw_enb enb vss 5f ; estimated wire load, removed once drawn
-
 .ends ota
