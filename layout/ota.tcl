@@ -598,43 +598,58 @@ rect nwell -21.505 67.935 21.505 105.985
 
 puts "ota: output capacitors"
 
-# Place the output capacitors over the rows
+# Place the output capacitors above the rows
 # The units are 38.5 um square, above the generator's 30 um limit, so the
-# limit is raised to match the schematic. outn's unit sits above the gap at
-# y = 63.2 and outp's below it, and each is centred on x = 0. outp's unit is
-# flipped so that its bottom-plate strip faces the left gutter, away from the
-# outp feed.
-set mim_gap 1.5
-set mim_plate 38.9
-set mim_top_n [expr {63.2 + $mim_gap / 2.0}]
-set mim_bottom_p [expr {63.2 - $mim_gap / 2.0 - $mim_plate}]
-box [um -19.45] [um $mim_top_n] [um -19.45] [um $mim_top_n]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xload_n w 38.5 l 38.5 wmax 40 lmax 40
-box [um -20.91] [um $mim_bottom_p] [um -20.91] [um $mim_bottom_p]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xload_p w 38.5 l 38.5 wmax 40 lmax 40
-select cell xload_p
+# limit is raised to match the schematic. No device layer or met1 may lie
+# under a MIM, so the pair stands above the vdd rail, outn's unit on the
+# left and outp's on the right. outn's unit is flipped so that both
+# bottom-plate strips face outward, away from the feeds. A generated unit
+# is 40.36 um by 38.9 um about its origin, with its strip 19.92 um right of it.
+set mim_bottom 109.8
+set mim_center 20.8
+set mim_half 20.18
+set strip_offset 19.92
+foreach name {xload_p xload_n} side {1 -1} {
+    set x [expr {$side * $mim_center - $mim_half}]
+    box [um $x] [um $mim_bottom] [um $x] [um $mim_bottom]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 38.5 l 38.5 wmax 40 lmax 40
+}
+select cell xload_n
 sideways
 select clear
 
-# Lift a gutter column to a MIM plate
-# The vias step outward, one level at a time, and the met3 pads stay more
-# than 1.34 um from the MIM edges.
-proc lift {side place y target} {
-    global gutter pitch_track
+# Lift a gutter column above the vdd rail
+# The column runs up from its top track, and the vias step sideways one
+# level at a time. The met3 pads stay more than 1.34 um below the MIMs.
+set lift_y 108.4
+proc lift {side place from step} {
+    global gutter pitch_track lift_y
     set x [expr {$side * ($gutter + $place * $pitch_track)}]
-    set step [expr {$side * 0.6}]
+    set y $lift_y
+    rect metal1 [expr {$x - 0.15}] [expr {[track_y $from] - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
     via1 $x $y
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal2 $x [expr {$y - 0.2}] [expr {$x + $step}] [expr {$y + 0.2}]
     via2 [expr {$x + $step}] $y
     rect metal3 [expr {$x + $step}] [expr {$y - 0.2}] [expr {$x + 2 * $step}] [expr {$y + 0.2}]
     via3 [expr {$x + 2 * $step}] $y
-    rect metal4 [expr {$x + 2 * $step + $side * 0.2}] [expr {$y - 0.4}] $target [expr {$y + 0.4}]
+    return [expr {$x + 2 * $step}]
 }
-lift -1 1 64.9 -18.5
-lift 1 1 61.5 18.5
-lift -1 2 61.5 -20.45
-lift 1 2 64.9 20.45
+
+# Feed each top plate and tie each bottom plate
+# Each output column climbs between its own fold column and the vss column,
+# which climbs beside it as its shield. The output steps inward and enters
+# its top plate from below, and vss steps outward to the plate strip.
+set feed_x [dict create]
+foreach side {-1 1} net {outn outp} {
+    set x [lift $side 1 r2:$net [expr {-$side * 0.6}]]
+    rect metal4 [expr {$x - 0.2}] [expr {$lift_y - 0.2}] [expr {$x + 0.2}] [expr {$mim_bottom + 0.8}]
+    dict set feed_x $net $x
+    set x [lift $side 2 r2:vss [expr {$side * 0.6}]]
+    set strip_x [expr {$side * ($mim_center + $strip_offset)}]
+    rect metal4 [expr {$x - $side * 0.2}] [expr {$lift_y - 0.4}] [expr {$strip_x + $side * 0.24}] [expr {$lift_y + 0.4}]
+    rect metal4 [expr {$strip_x - 0.24}] [expr {$lift_y - 0.4}] [expr {$strip_x + 0.24}] [expr {$mim_bottom + 0.7}]
+}
 
 puts "ota: labels"
 
@@ -651,8 +666,8 @@ proc track_end {key end} {
 }
 pin inp metal2 [track_end c6:inp low] [track_y c6:inp] 1
 pin inn metal2 [track_end c6:inn high] [track_y c6:inn] 2
-pin outp metal4 21.6 61.5 3
-pin outn metal4 -21.6 64.9 4
+pin outp metal4 [dict get $feed_x outp] [expr {$lift_y + 0.6}] 3
+pin outn metal4 [dict get $feed_x outn] [expr {$lift_y + 0.6}] 4
 pin cmfb metal2 [track_end c4:cmfb high] [track_y c4:cmfb] 5
 pin vbcm metal2 [track_end c4:vbcm high] [track_y c4:vbcm] 6
 pin ibias metal2 [track_end c4:ibias high] [track_y c4:ibias] 7
