@@ -66,13 +66,17 @@ proc reach {net x} {
 # row B (bootstrap and pump, gates down) under channel B, and the gate
 # channel lies between the rows. Row B is offset by half a pitch, so the gate
 # lines of the two rows never share a column. Nets that two channels need are
-# joined by met1 lines on the left edge, and the pump nets by their met4 lines
-# on the right.
-# The lift track runs beside clkb on purpose. Its 1.8 fF to clkb takes back the
+# joined by met1 lines on the left edge, and the pump nets by met4 lines just
+# inside it.
+# The lift track runs beside clkb on purpose. Its 1.6 fF to clkb takes back the
 # charge that the rising clk puts on lift while lift_off and lift_start are
 # both off, which lifted it 25 mV above vdd at ss_cold in the schematic.
+# In channel A it runs beside bottom, and on past the last device, because lift
+# overshoots vdd as lift_off pulls it back at turn-off. Its 2.5 fF to bottom
+# keeps the largest oxide voltage at 1.626 V at ss_cold, against 1.630 V with
+# the 0.8 fF of tracks that end at the last device.
 set track {
-    a:bottom 0.8 a:vss 1.5 a:b 2.2 a:vdd 2.9 a:a 3.6 a:lift 4.3
+    a:a 0.8 a:vss 1.5 a:b 2.2 a:vdd 2.9 a:bottom 3.6 a:lift 4.3
     g:clk 10.7 g:gate 11.4 g:pump_b 12.1 g:vdd 12.8 g:pump_a 13.5 g:lift 14.2 g:clkb 14.9
     b:release 18.2 b:top 18.9 b:gate 19.6 b:pump_a 20.3 b:pump_b 21.0 b:vdd 21.7 b:vss 22.4
 }
@@ -80,7 +84,8 @@ set span [dict create]
 set row_a 5.0
 set row_b 15.5
 set edge {vss 0.4 vdd 0.9 lift 1.4 gate 1.9}
-set right_edge 19.3
+set left_edge -4.05
+set right_edge 28.4
 
 # Fix the generator's offsets
 # A device with guard 1 is placed by the lower left corner of its ring
@@ -222,52 +227,61 @@ via1 $lift_ring [dict get $track b:top]
 reach b:top $lift_ring
 
 # Place the capacitors
-# The generator puts the bottom-plate strip on the right. Each capacitor is
-# turned to put it where no top-plate line runs, the bootstrap capacitor's
-# at the bottom over the bottom track and the pump capacitors' on top. Magic
-# keeps other met3 1.34 um from a MIM, which sets the gaps.
+# No MIM may lie over nwell, diffusion, tap, poly, li or met1 (capm.10), so
+# the pump capacitors stand left of the edge lines and the bootstrap capacitor
+# right of the rows, above channel A so that nothing of b runs under it. Only
+# the pumps' bottom-plate strips, which carry no MIM, reach over the edge
+# lines. Magic keeps other met3 1.34 um from a MIM, which sets the gaps and
+# where the top plates drop to met2.
 proc capacitor {name width length turn left bottom} {
     box 0um 0um 0um 0um
     generate sky130_fd_pr__cap_mim_m3_1 $name w $width l $length
     select cell $name
-    rotate $turn
+    if {$turn != 0} { rotate $turn }
     move to [um $left] [um $bottom]
     select clear
 }
-capacitor cboot 13.5 9 90 0.8 0.14
-capacitor cpump_b 4 4 270 11.4 6.1
-capacitor cpump_a 4 4 270 11.4 13.16
+capacitor cpump_b 4 4 0 $left_edge 7.0
+capacitor cpump_a 4 4 0 $left_edge 12.6
+capacitor cboot 13.5 9 90 19.0 4.2
 
-# join the bootstrap plates
-via2 3.0 [dict get $track a:bottom]
-reach a:bottom 3.0
-set y [dict get $track b:top]
-rect metal4 5.0 15.0 5.6 [expr {$y + 0.55}]
-via3 5.3 [expr {$y + 0.35}]
-via2 5.3 $y
-reach b:top 5.3
+# join the pump bottom plates to the clocks inside their strips
+foreach net {clk clkb} {
+    via2 0.6 [dict get $track g:$net]
+}
 
-# join the pump bottom plates to the clocks
-via2 13.6 [dict get $track g:clk]
-reach g:clk 13.6
-set y [dict get $track g:clkb]
-rect metal3 15.6 [expr {$y - 0.3}] 16.4 [expr {$y + 0.3}]
-via2 16.1 $y
-reach g:clkb 16.1
-
-# run the pump top plates on met4 to both of their tracks
-foreach net {pump_a pump_b} from {15.5 8.0} line {17.25 18.15} {
-    set top [dict get $track b:$net]
-    rect metal4 15.0 $from [expr {$line + 0.25}] [expr {$from + 0.6}]
-    rect metal4 [expr {$line - 0.25}] [expr {min($from, [dict get $track g:$net] - 0.2)}] \
-        [expr {$line + 0.25}] [expr {$top + 0.7}]
-    foreach y [list [dict get $track g:$net] $top] channel {g b} {
+# run the pump top plates out past their strips, then on met4 to both tracks
+foreach net {pump_a pump_b} line {2.5 3.3} jog {17.45 6.55} plate {16.4 7.6} {
+    rect metal4 -1.0 [expr {min($jog, $plate) - 0.15}] -0.6 [expr {max($jog, $plate) + 0.15}]
+    rect metal4 -1.0 [expr {$jog - 0.15}] [expr {$line + 0.2}] [expr {$jog + 0.15}]
+    set low [expr {min($jog, [dict get $track g:$net]) - 0.15}]
+    set high [expr {max($jog, [dict get $track b:$net] + 0.5) + 0.2}]
+    rect metal4 [expr {$line - 0.2}] $low [expr {$line + 0.2}] $high
+    foreach channel {g b} {
+        set y [dict get $track $channel:$net]
         rect metal3 [expr {$line - 0.2}] [expr {$y - 0.2}] [expr {$line + 0.2}] [expr {$y + 0.7}]
         via2 $line $y
         via3 $line [expr {$y + 0.5}]
         reach $channel:$net $line
     }
 }
+
+# drop the bootstrap bottom plate to the bottom track
+rect metal3 19.4 3.4 19.8 4.4
+via2 19.6 [dict get $track a:bottom]
+reach a:bottom 19.6
+
+# run lift beside bottom the whole length of channel A
+reach a:lift 19.6
+reach a:bottom 1.1
+
+# take the bootstrap top plate out of its left side to the top track
+set y [dict get $track b:top]
+rect metal3 17.4 [expr {$y - 0.55}] 17.8 [expr {$y + 0.2}]
+via2 17.6 $y
+via3 17.6 [expr {$y - 0.35}]
+rect metal4 17.4 [expr {$y - 0.5}] 20.0 [expr {$y - 0.2}]
+reach b:top 17.6
 
 # Draw the edge lines
 foreach {net x} $edge {
@@ -284,10 +298,15 @@ foreach {net x} $edge {
 }
 
 # Bring the ports to the cell edges
-reach a:a 0.0
-reach a:b $right_edge
-reach g:clk 0.0
-reach g:clkb 0.0
+set left_port [expr {$left_edge + 0.3}]
+set right_port [expr {$right_edge - 0.3}]
+reach a:a $left_port
+reach a:b $right_port
+reach g:clk $left_port
+reach g:clkb $left_port
+
+# shield b from a along channel A
+reach a:vss [lindex [dict get $span a:a] 1]
 
 # Draw the met2 tracks
 dict for {key ends} $span {
@@ -299,10 +318,10 @@ dict for {key ends} $span {
 # Label the ports in the schematic's order
 set index 1
 foreach {net layer x y} [list \
-    a metal2 0.0 [dict get $track a:a] \
-    b metal2 $right_edge [dict get $track a:b] \
-    clk metal2 0.0 [dict get $track g:clk] \
-    clkb metal2 0.0 [dict get $track g:clkb] \
+    a metal2 $left_port [dict get $track a:a] \
+    b metal2 $right_port [dict get $track a:b] \
+    clk metal2 $left_port [dict get $track g:clk] \
+    clkb metal2 $left_port [dict get $track g:clkb] \
     vdd metal1 [dict get $edge vdd] [dict get $track b:vdd] \
     vss metal1 [dict get $edge vss] [dict get $track b:vss]] {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
