@@ -44,6 +44,143 @@ echo "volts current_a" > channel_supply.txt
 echo "$&vddv $&idd" >> channel_supply.txt
 echo "$&vrv $&ivr" >> channel_supply.txt
 
+* largest gate-oxide voltage over the last cycle, every switch and both drivers
+* The node pairs are those of the switch_ron and driver testbenches.
+let window = (time ge 14u) * (time le 16u)
+let supply = v(vdd)
+let vr = v(xbench.vr)
+let a_reset_p = v(outn)
+let b_reset_p = v(stp)
+let clk_reset_p = v(xbench.xdut.p1e)
+let clkb_reset_p = v(xbench.xdut.p1eb)
+let a_reset_n = v(outp)
+let b_reset_n = v(stn)
+let clk_reset_n = v(xbench.xdut.p1e)
+let clkb_reset_n = v(xbench.xdut.p1eb)
+let a_hold_p = v(xbench.vcm)
+let b_hold_p = v(xbench.xdut.c2p)
+let clk_hold_p = v(xbench.xdut.p1)
+let clkb_hold_p = v(xbench.xdut.p1b)
+let a_hold_n = v(xbench.vcm)
+let b_hold_n = v(xbench.xdut.c2n)
+let clk_hold_n = v(xbench.xdut.p1)
+let clkb_hold_n = v(xbench.xdut.p1b)
+let a_transfer_p = v(outn)
+let b_transfer_p = v(xbench.xdut.c2p)
+let clk_transfer_p = v(xbench.xdut.p2)
+let clkb_transfer_p = v(xbench.xdut.p2b)
+let a_transfer_n = v(outp)
+let b_transfer_n = v(xbench.xdut.c2n)
+let clk_transfer_n = v(xbench.xdut.p2)
+let clkb_transfer_n = v(xbench.xdut.p2b)
+let in_mass = v(xbench.xdut.p1b)
+let out_mass = v(mass)
+let in_ref = v(xbench.xdut.p1)
+let out_ref = v(xbench.xdut.ref)
+echo "oxide_v vdd_v" > channel_oxide.txt
+foreach name reset_p reset_n hold_p hold_n transfer_p transfer_n
+  let a = a_$name
+  let b = b_$name
+  let clk = clk_$name
+  let clkb = clkb_$name
+  let gate = v(xbench.xdut.x{$name}.gate)
+  let top = v(xbench.xdut.x{$name}.top)
+  let bottom = v(xbench.xdut.x{$name}.bottom)
+  let lift = v(xbench.xdut.x{$name}.lift)
+  let release = v(xbench.xdut.x{$name}.release)
+  let pump_a = v(xbench.xdut.x{$name}.pump_a)
+  let pump_b = v(xbench.xdut.x{$name}.pump_b)
+  let stress = abs(gate - a)
+  let stress = max(stress, abs(gate - b))
+  let stress = max(stress, abs(gate - bottom))
+  let stress = max(stress, abs(gate - lift))
+  let stress = max(stress, abs(gate - supply))
+  let stress = max(stress, abs(lift - top))
+  let stress = max(stress, abs(clkb - a))
+  let stress = max(stress, abs(clkb - b))
+  let stress = max(stress, abs(clkb - bottom))
+  let stress = max(stress, abs(clkb - release))
+  let stress = max(stress, abs(clkb))
+  let stress = max(stress, abs(clk - b))
+  let stress = max(stress, abs(clk - lift))
+  let stress = max(stress, abs(clk - bottom))
+  let stress = max(stress, abs(clk - release))
+  let stress = max(stress, abs(clk - supply))
+  let stress = max(stress, abs(supply - release))
+  let stress = max(stress, abs(pump_a - supply))
+  let stress = max(stress, abs(pump_a - top))
+  let stress = max(stress, abs(pump_a - pump_b))
+  let stress = max(stress, abs(pump_b - supply))
+  let oxide = vecmax(window * stress)
+  echo "$&oxide $&vddv" >> channel_oxide.txt
+end
+foreach name mass ref
+  let in = in_$name
+  let out = out_$name
+  let inb = v(xbench.xdut.xdrive_{$name}.inb)
+  let down = v(xbench.xdut.xdrive_{$name}.down)
+  let down_mid = v(xbench.xdut.xdrive_{$name}.down_mid)
+  let up = v(xbench.xdut.xdrive_{$name}.up)
+  let up_mid = v(xbench.xdut.xdrive_{$name}.up_mid)
+  let upb = v(xbench.xdut.xdrive_{$name}.upb)
+  let up_delay = v(xbench.xdut.xdrive_{$name}.up_delay)
+  let up_seen = v(xbench.xdut.xdrive_{$name}.up_seen)
+  let down_delay = v(xbench.xdut.xdrive_{$name}.down_delay)
+  let down_seen = v(xbench.xdut.xdrive_{$name}.down_seen)
+  let gate = v(xbench.xdut.xdrive_{$name}.gate)
+  let top = v(xbench.xdut.xdrive_{$name}.top)
+  let lift = v(xbench.xdut.xdrive_{$name}.lift)
+  let release = v(xbench.xdut.xdrive_{$name}.release)
+  let pump_a = v(xbench.xdut.xdrive_{$name}.pump_a)
+  let pump_b = v(xbench.xdut.xdrive_{$name}.pump_b)
+  let stress = abs(in - inb)
+  let stress = max(stress, abs(in))
+  let stress = max(stress, abs(in - supply))
+  let stress = max(stress, abs(in - down))
+  let stress = max(stress, abs(in - down_mid))
+  let stress = max(stress, abs(up_seen - down))
+  let stress = max(stress, abs(up_seen))
+  let stress = max(stress, abs(up_seen - down_mid))
+  let stress = max(stress, abs(inb - up))
+  let stress = max(stress, abs(inb))
+  let stress = max(stress, abs(inb - up_mid))
+  let stress = max(stress, abs(inb - supply))
+  let stress = max(stress, abs(down_seen - up))
+  let stress = max(stress, abs(down_seen))
+  let stress = max(stress, abs(down_seen - up_mid))
+  let stress = max(stress, abs(up - upb))
+  let stress = max(stress, abs(up))
+  let stress = max(stress, abs(up - supply))
+  let stress = max(stress, abs(up - up_delay))
+  let stress = max(stress, abs(up - lift))
+  let stress = max(stress, abs(up - out))
+  let stress = max(stress, abs(up - release))
+  let stress = max(stress, abs(up_delay - up_seen))
+  let stress = max(stress, abs(up_delay))
+  let stress = max(stress, abs(up_delay - supply))
+  let stress = max(stress, abs(down - down_delay))
+  let stress = max(stress, abs(down))
+  let stress = max(stress, abs(down - supply))
+  let stress = max(stress, abs(down - out))
+  let stress = max(stress, abs(down_delay - down_seen))
+  let stress = max(stress, abs(down_delay))
+  let stress = max(stress, abs(down_delay - supply))
+  let stress = max(stress, abs(gate - vr))
+  let stress = max(stress, abs(gate - out))
+  let stress = max(stress, abs(gate - lift))
+  let stress = max(stress, abs(supply - gate))
+  let stress = max(stress, abs(supply - release))
+  let stress = max(stress, abs(supply - pump_a))
+  let stress = max(stress, abs(supply - pump_b))
+  let stress = max(stress, abs(pump_b - pump_a))
+  let stress = max(stress, abs(pump_a - top))
+  let stress = max(stress, abs(lift - top))
+  let stress = max(stress, abs(upb - release))
+  let stress = max(stress, abs(upb))
+  let oxide = vecmax(window * stress)
+  echo "$&oxide $&vddv" >> channel_oxide.txt
+end
+
 * excitation edges after p1 falls in the last cycle
 let low = 0.1 * vrv
 let high = 0.9 * vrv

@@ -7,20 +7,39 @@ rclk clk_src clk 50
 ven en_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
 ren en_src en 1k
 
-xphase clk en p1 p1b p1e p1eb p2 p2b p2e vdd 0 phase_generator
+* Feed the block from its own branch, so that idd is the generator's alone
+vsense vdd vdd_phase 0
+xphase clk en p1 p1b p1e p1eb p2 p2b p2e vdd_phase 0 phase_generator
 
-* Load the outputs as the channel does (250, 150, 200 and 50 fF at tt)
-xload_p1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xload_p1b p1b 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xload_p1e p1e 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xload_p1eb p1eb 0 sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xload_p2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xload_p2b p2b 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* Load the outputs with the blocks that they drive in the channel
+* The switches and the CMFB sit at their operating levels, with the switched
+* plates on the capacitance that they see in the channel.
+vvcm vcm 0 0.9
+vvbcm vbcm 0 0.7
+vvr vr 0 {vr}
+xreset_p vcm stp p1e p1eb vdd 0 tg_switch
+xreset_n vcm stn p1e p1eb vdd 0 tg_switch
+xhold_p vcm c2p p1 p1b vdd 0 tg_switch
+xhold_n vcm c2n p1 p1b vdd 0 tg_switch
+xtransfer_p vcm c2p p2 p2b vdd 0 tg_switch
+xtransfer_n vcm c2n p2 p2b vdd 0 tg_switch
+cstp stp 0 4p
+cstn stn 0 4p
+cc2p c2p 0 0.75p
+cc2n c2n 0 0.75p
+xcmfb vcm vcm cmfb vcm vbcm p1 p1b p2 p2b vdd 0 sc_cmfb
+ccmfb cmfb 0 0.16p
+xdrive_mass p1b mass vr vdd 0 excitation_driver
+xdrive_ref p1 ref vr vdd 0 excitation_driver
+cmass mass 0 2p
+cref ref 0 2p
 xload_p2e p2e 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+.ic v(stp)=0.9 v(stn)=0.9 v(c2p)=0.9 v(c2n)=0.9 v(cmfb)=0.7
 
 .control
 set num_threads=1
-save p1 p1b p1e p1eb p2 p2b p2e vdd i(vsupply)
+save p1 p1b p1e p1eb p2 p2b p2e vdd i(vsense)
 
 * Limit the step to 20 ns as the channel benches do, so that the run cost shows the block's own edges
 tran 0.05n 6.6u 0 20n
@@ -88,9 +107,19 @@ foreach node p1 p1b p1e p1eb p2 p2b p2e
 end
 let edge_max = 1e9*vecmax(edge)
 
+* Find the largest excursion of any output beyond the rails over two whole cycles
+let window = (time gt 2.5u) * (time lt 6.5u)
+let beyond = 0
+foreach node p1 p1b p1e p1eb p2 p2b p2e
+  let over = vecmax(window*(v($node) - v(vdd)))
+  let under = vecmax(window*(-v($node)))
+  let beyond = max(beyond, max(over, under))
+end
+let overshoot_mv = 1e3*beyond
+
 * Average the supply current over two whole cycles
-meas tran idd avg i(vsupply) from=2.5u to=6.5u
-let idd_ua = -1e6*idd
+meas tran idd avg i(vsense) from=2.5u to=6.5u
+let idd_ua = 1e6*idd
 
 * Report
 echo "gap12_ns = $&gap12"
@@ -101,6 +130,7 @@ echo "strobe_lead_ns = $&strobe_lead"
 echo "strobe_start_ns = $&strobe_start"
 echo "skew_max_ns = $&skew_max"
 echo "edge_max_ns = $&edge_max"
+echo "overshoot_mv = $&overshoot_mv"
 echo "idd_ua = $&idd_ua"
 echo "hold_ok = $&hold"
 echo "rows = $&rows"

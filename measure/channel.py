@@ -1,4 +1,4 @@
-"""Sensitivity and supply power of the channel."""
+"""Sensitivity, supply power and oxide stress of the channel."""
 
 import os
 
@@ -27,13 +27,23 @@ def power_mw(supplies):
     return 1e3 * sum(-volts * current for volts, current in supplies)
 
 
+def oxide_excess_mv(oxides, supplies):
+    """Largest gate-oxide voltage less the supply, in mV, from (volts, vdd) rows of every block."""
+    if len(oxides) != len(supplies) or not oxides:
+        raise ValueError("need one supply for each oxide voltage")
+    return 1e3 * max(oxide - supply for oxide, supply in zip(oxides, supplies))
+
+
 def main():
     folder = run_folder()
     samples = read_table(os.path.join(folder, "channel_samples.txt"), ["dc_ff", "vod_v"])
     supply = read_table(os.path.join(folder, "channel_supply.txt"), ["volts", "current_a"])
-    print(f"channel: {len(samples['dc_ff'])} samples, {len(supply['volts'])} supplies")
+    oxide = read_table(os.path.join(folder, "channel_oxide.txt"), ["oxide_v", "vdd_v"])
+    print(f"channel: {len(samples['dc_ff'])} samples, {len(supply['volts'])} supplies, "
+          f"{len(oxide['oxide_v'])} oxide maxima")
     report({"sens_mv_ff": sensitivity_mv_ff(samples["dc_ff"], samples["vod_v"]),
-            "power_mw": power_mw(list(zip(supply["volts"], supply["current_a"])))})
+            "power_mw": power_mw(list(zip(supply["volts"], supply["current_a"]))),
+            "oxide_excess_mv": oxide_excess_mv(oxide["oxide_v"], oxide["vdd_v"])})
 
 
 if __name__ == "__main__":

@@ -73,6 +73,9 @@ xup_seen_load up_seen vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 xdown_seen_load down_seen vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 xup_mid_load up_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 xdown_mid_load down_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+* down is still high when the other driver's release pulls ref below vss
+* through the sensor, so it carries twice the load of the others.
+xdown_load down vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF
 
 * estimated wire loads, removed once the cell is drawn
 cw_inb inb vss 5f $ estimated wire load

@@ -18,30 +18,79 @@ xcap_phase1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 54 fF ramp capac
 * The snap device hangs from phase1_pull, which is cut off while clk is low, so it never fights the pull-down.
 xmp_phase1_snap phase1 phase1_b phase1_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than the ramp device
 
+* Sharpen the phase 1 ramp
+xmn_phase1_b phase1_b phase1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ sharpens the ramp, drives the snap
+xmp_phase1_b phase1_b phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ sharpens the ramp, drives the snap
+xmn_phase1_buf phase1_buf phase1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the split and the delay stage
+xmp_phase1_buf phase1_buf phase1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the split and the delay stage
+
+* Split phase1_buf
+* Each pair is split at one node into a pass gate and an inverter of about the same delay, which a weak
+* latch holds together, and each half then passes two more inverters. Every edge of either output is then
+* made by one pull-down and one pull-up in turn, so the pair stays together when the NMOS to PMOS strength
+* ratio moves over the corners. Split right at the output drivers, with heavier loads, the pair drifted 100 ps apart.
+xmn_phase1_c phase1_c phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the pass gate, equal delay
+xmp_phase1_c phase1_c phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ same as the pass gate, equal delay
+xmn_pass_e phase1_pass vdd phase1_buf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one inverter delay into the predriver
+xmp_pass_e phase1_pass vss phase1_buf vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one inverter delay into the predriver
+xmn_latch_e_pass phase1_pass phase1_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, aligns without holding the split
+xmp_latch_e_pass phase1_pass phase1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aligns without holding the split
+xmn_latch_e_c phase1_c phase1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, aligns without holding the split
+xmp_latch_e_c phase1_c phase1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aligns without holding the split
+xmn_pre_p1e pre_p1e phase1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ least pair skew over the corners
+xmp_pre_p1e pre_p1e phase1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ least pair skew over the corners
+xmn_pre_p1eb pre_p1eb phase1_c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ least pair skew over the corners
+xmp_pre_p1eb pre_p1eb phase1_c vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ least pair skew over the corners
+
 * Drive p1e and p1eb
-xmn_phase1_b phase1_b phase1 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ predriver for p1e
-xmp_phase1_b phase1_b phase1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ predriver for p1e
-xmn_phase1_buf phase1_buf phase1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p1eb and the delay stage
-xmp_phase1_buf phase1_buf phase1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p1eb and the delay stage
-xmn_p1e p1e phase1_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 fF, 0.7 ns edges at ss_cold
-xmp_p1e p1e phase1_b vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 fF, 0.7 ns edges at ss_cold
-xmn_p1eb p1eb phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 150 fF, 0.7 ns edges at ss_cold
-xmp_p1eb p1eb phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 150 fF, 0.7 ns edges at ss_cold
+xmn_p1e p1e pre_p1e vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two switches and 32 fF, 0.3 ns edges at ss_cold
+xmp_p1e p1e pre_p1e vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ two switches and 32 fF, 0.3 ns edges at ss_cold
+xmn_p1eb p1eb pre_p1eb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as p1e
+xmp_p1eb p1eb pre_p1eb vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ same as p1e
+xcap_p1e p1e vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, holds the light line against the switches' kicks
+xcap_p1eb p1eb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, holds the light line against the switches' kicks
+
+* Cancel the predriver kick
+* A predriver edge reaches its own output through the driver's gate-drain capacitance before the driver
+* turns, and took the outputs 40 mV to 50 mV beyond the rails. A MOS capacitor of the driver's size from
+* the opposite predriver, which moves the other way at the same moment, cancels most of it.
+xmn_cancel_p1e p1e pre_p1eb p1e vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmn_p1e
+xmp_cancel_p1e p1e pre_p1eb p1e vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ as xmp_p1e
+xmn_cancel_p1eb p1eb pre_p1e p1eb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmn_p1eb
+xmp_cancel_p1eb p1eb pre_p1e p1eb vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ as xmp_p1eb
 
 * Delay the fall of p1 behind p1e
 xmn_delay1 delay1 phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, p1 rises soon after p1e
 xmp_delay1 delay1 phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the p1e lead
 xcap_delay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, 1.7 ns lead at ff
-xmn_late1 late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the p1b driver directly
-xmp_late1 late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the p1b driver directly
-xmn_late1_b late1_b late1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p1
-xmp_late1_b late1_b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p1
+xmn_late1 late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the split
+xmp_late1 late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the split
+
+* Split late1
+xmn_late1_b late1_b late1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the pass gate, equal delay
+xmp_late1_b late1_b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ same as the pass gate, equal delay
+xmn_pass_1 late1_pass vdd late1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one inverter delay into the predriver
+xmp_pass_1 late1_pass vss late1 vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one inverter delay into the predriver
+xmn_latch_1_pass late1_pass late1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, aligns without holding the split
+xmp_latch_1_pass late1_pass late1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aligns without holding the split
+xmn_latch_1_b late1_b late1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, aligns without holding the split
+xmp_latch_1_b late1_b late1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aligns without holding the split
+xmn_pre_p1 pre_p1 late1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ least pair skew over the corners
+xmp_pre_p1 pre_p1 late1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ least pair skew over the corners
+xmn_pre_p1b pre_p1b late1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ least pair skew over the corners
+xmp_pre_p1b pre_p1b late1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ least pair skew over the corners
 
 * Drive p1 and p1b
-xmn_p1 p1 late1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 250 fF, 0.6 ns edges at ss_cold
-xmp_p1 p1 late1_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 fF, 0.6 ns edges at ss_cold
-xmn_p1b p1b late1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 250 fF, 0.7 ns edges at ss_cold
-xmp_p1b p1b late1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 250 fF, 0.7 ns edges at ss_cold
+xmn_p1 p1 pre_p1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switches, driver and CMFB, 0.3 ns edges at ss_cold
+xmp_p1 p1 pre_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ switches, driver and CMFB, 0.3 ns edges at ss_cold
+xmn_p1b p1b pre_p1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as p1
+xmp_p1b p1b pre_p1b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as p1
+xcap_p1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, same as p1e
+xcap_p1b p1b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, same as p1e
+xmn_cancel_p1 p1 pre_p1b p1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmn_p1
+xmp_cancel_p1 p1 pre_p1b p1 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xmp_p1
+xmn_cancel_p1b p1b pre_p1 p1b vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmn_p1b
+xmp_cancel_p1b p1b pre_p1 p1b vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ as xmp_p1b
 
 * Gate phase 2 with clk, en and p1b
 * phase2_b ramps down through the long NMOS once p1b has risen, which sets the p1 to p2 gap.
@@ -57,18 +106,35 @@ xmp_phase2_p1b phase2_b p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * against 3.7 to 1 with a MIM capacitor.
 xmp_phase2_load vdd phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=9.5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ about 0.7 pF when inverted
 
-* Drive p2 and p2b
-* p2b lags p2 by one stage, so that p2e rises inside p2.
+* Split drive2_b
 xmn_phase2 phase2 phase2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ramp
 xmp_phase2 phase2 phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load on the ramp
-xmn_drive2_b drive2_b phase2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p2
-xmp_drive2_b drive2_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p2
-xmn_drive2 drive2 drive2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ predriver for p2b
-xmp_drive2 drive2 drive2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ predriver for p2b
-xmn_p2 p2 drive2_b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 200 fF, 0.6 ns edges at ss_cold
-xmp_p2 p2 drive2_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 fF, 0.6 ns edges at ss_cold
-xmn_p2b p2b drive2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 200 fF, 0.6 ns edges at ss_cold
-xmp_p2b p2b drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 fF, 0.6 ns edges at ss_cold
+xmn_drive2_b drive2_b phase2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the split
+xmp_drive2_b drive2_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives the split
+xmn_drive2 drive2 drive2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the pass gate, equal delay
+xmp_drive2 drive2 drive2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ same as the pass gate, equal delay
+xmn_pass_2 drive2_pass vdd drive2_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one inverter delay into the predriver
+xmp_pass_2 drive2_pass vss drive2_b vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one inverter delay into the predriver
+xmn_latch_2_pass drive2_pass drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, aligns without holding the split
+xmp_latch_2_pass drive2_pass drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aligns without holding the split
+xmn_latch_2_b drive2 drive2_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, aligns without holding the split
+xmp_latch_2_b drive2 drive2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ aligns without holding the split
+xmn_pre_p2 pre_p2 drive2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ least pair skew over the corners
+xmp_pre_p2 pre_p2 drive2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ least pair skew over the corners
+xmn_pre_p2b pre_p2b drive2_pass vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 20 % over pre_p2, p2b also drives the strobe gates
+xmp_pre_p2b pre_p2b drive2_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ 20 % over pre_p2, p2b also drives the strobe gates
+
+* Drive p2 and p2b
+xmn_p2 p2 pre_p2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ switches and CMFB, 0.3 ns edges at ss_cold
+xmp_p2 p2 pre_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ switches and CMFB, 0.3 ns edges at ss_cold
+xmn_p2b p2b pre_p2b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as p2
+xmp_p2b p2b pre_p2b vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ same as p2
+xcap_p2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, same as p1e
+xcap_p2b p2b vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, same as p1e
+xmn_cancel_p2 p2 pre_p2b p2 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2
+xmp_cancel_p2 p2 pre_p2b p2 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2
+xmn_cancel_p2b p2b pre_p2 p2b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2b
+xmp_cancel_p2b p2b pre_p2 p2b vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2b
 
 * Gate the strobe
 * p2e falls straight from the rising clock, ahead of p2 by the phase2_b ramp.
@@ -94,4 +160,14 @@ cwire_phase2 phase2 vss 5f $ estimated wire load
 cwire_drive2_b drive2_b vss 5f $ estimated wire load
 cwire_drive2 drive2 vss 5f $ estimated wire load
 cwire_strobe_mid strobe_mid vss 5f $ estimated wire load
+cwire_phase1_c phase1_c vss 5f $ estimated wire load
+cwire_phase1_pass phase1_pass vss 5f $ estimated wire load
+cwire_pre_p1e pre_p1e vss 5f $ estimated wire load
+cwire_pre_p1eb pre_p1eb vss 5f $ estimated wire load
+cwire_late1_pass late1_pass vss 5f $ estimated wire load
+cwire_pre_p1 pre_p1 vss 5f $ estimated wire load
+cwire_pre_p1b pre_p1b vss 5f $ estimated wire load
+cwire_drive2_pass drive2_pass vss 5f $ estimated wire load
+cwire_pre_p2 pre_p2 vss 5f $ estimated wire load
+cwire_pre_p2b pre_p2b vss 5f $ estimated wire load
 .ends phase_generator

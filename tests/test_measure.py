@@ -244,6 +244,36 @@ def test_power_counts_delivered_power():
     assert channel.power_mw([(1.8, -200e-6), (0.9, -2e-6)]) == pytest.approx(0.3618)
 
 
+def test_oxide_excess_over_the_supply():
+    assert channel.oxide_excess_mv([1.65, 1.60], [1.62, 1.62]) == pytest.approx(30.0)
+
+
+def test_oxide_excess_worst_block_in_both_orders():
+    assert channel.oxide_excess_mv([1.71, 1.63, 1.64], [1.62] * 3) == pytest.approx(90.0)
+    assert channel.oxide_excess_mv([1.63, 1.64, 1.71], [1.62] * 3) == pytest.approx(90.0)
+
+
+def test_oxide_excess_below_the_supply_is_negative():
+    assert channel.oxide_excess_mv([1.95, 1.97], [1.98, 1.98]) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("oxides, supplies", [([], []), ([1.65, 1.66], [1.62])])
+def test_oxide_excess_needs_a_supply_for_each_row(oxides, supplies):
+    with pytest.raises(ValueError):
+        channel.oxide_excess_mv(oxides, supplies)
+
+
+def test_channel_command_fails_on_garbled_oxide_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "channel_samples.txt").write_text("dc_ff vod_v\n200 0.48\n-200 -0.48\n")
+    (tmp_path / "channel_supply.txt").write_text("volts current_a\n1.8 -2e-4\n0.9 -2e-6\n")
+    (tmp_path / "channel_oxide.txt").write_text("oxide_v vdd_v\n1.65 1.62\n1.66\n")
+    from measure.table import main_guard
+    with pytest.raises(SystemExit) as stop:
+        main_guard(channel.main)
+    assert stop.value.code == 1
+
+
 # bench files
 
 def test_table_reads_columns(tmp_path):
