@@ -34,7 +34,8 @@ JOBS ?= 2
 crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  -j $(JOBS) --out build/signoff/crossings; echo "crossings: signoff sim exited $$?"
-	$(PYTHON) crossings/table.py build/signoff/crossings/spec doc/crossings.rst
+	$(PYTHON) crossings/table.py build/signoff/crossings/spec doc/crossings.rst \
+	  "$$(git describe --always --dirty)"
 
 # MIM clearance of every drawn cell, on the GDS that Magic writes
 LAYOUT_GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_SCRIPTS))

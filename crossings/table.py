@@ -67,9 +67,9 @@ def figure_table(spec):
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: table.py RUN_SPEC_FOLDER OUTPUT")
-    spec, output = sys.argv[1], sys.argv[2]
+    if len(sys.argv) != 4:
+        sys.exit("usage: table.py RUN_SPEC_FOLDER OUTPUT COMMIT")
+    spec, output, commit = sys.argv[1:]
     table_md = os.path.join(spec, "table.md")
     if not os.path.isfile(table_md):
         sys.exit(f"{table_md}: no such file; run make crossings first")
@@ -84,7 +84,7 @@ def main():
         "",
         ".. This file is written by crossings/table.py from the run folder of make crossings.",
         "",
-        f"These figures come from `make crossings` of {day}, which runs "
+        f"These figures come from `make crossings` of {day} on commit {commit}, which runs "
         "`signoff sim crossings/crossings.toml` on the block benches and the channel bench "
         "at the crossings of the specification's ranges that no locked corner holds. "
         "Drawn cells are simulated extracted, as in signoff/hosta_charge.toml.",

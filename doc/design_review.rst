@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the design review of the plan, and the cases of the second review of the plan. For each it gives the fix as built, the test or run that covers it, and what that run showed. "Whole run" is the `signoff run signoff/hosta_charge.toml` of 2026-12-23 on the schematic view, at tt, ss_cold, ss_hot, ff_cold and ff_hot, made on the circuits, benches and measurements of the commit that added this table. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench at one corner, on the same circuits and benches. No block is drawn yet, so nothing here was run on an extracted view.
+This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day and commit (doc/crossings.rst).
 
 Findings of the first review
 ----------------------------
@@ -19,21 +19,21 @@ Findings of the first review
    * - 1
      - PMOS input pair off at vcm = 0.70 V
      - serious
-     - The OTA has an NMOS input pair (six 6/0.75 µm units a side) folded into PMOS cascodes, and vcm is 0.9 V at inputs and outputs.
-     - Row input_range (ota_cm bench, input common mode swept at ss_cold, gm printed). Every channel row at ss_cold.
-     - Whole run: the lowest gm from 0.82 V to 1.0 V is 0.960 of gm at 0.90 V at ss_cold. At ss_cold the channel rows are met (inl 0.0065 % FS, settle 0.0083 % FS, gain 2.171 mV/fF, startup 10 cycles).
+     - The OTA has an NMOS input pair (six 12/0.75 µm units a side) folded into PMOS cascodes, and vcm is 0.9 V at inputs and outputs.
+     - Row input_range (ota_cm bench, input common mode swept at ss_cold, gm read at the OTA's ports). Every channel row at ss_cold.
+     - CI run: the lowest gm from 0.82 V to 1.0 V is 0.973 of gm at 0.90 V at ss_cold, on the extracted OTA. At ss_cold the channel rows are met (inl 0.0057 % FS, settle 0.0070 % FS, gain 2.211 mV/fF, startup 11 cycles).
    * - 2
      - Plain transmission gates at mid-rail reach 80 kΩ to 460 kΩ at ss_cold
      - serious
-     - Every switch on vcm, an output or the virtual grounds is a tg_switch whose NMOS gate rides on a 250 fF bootstrap capacitor tied to the driven terminal. The CMFB switches stay plain (R·C 0.29 ns at tt).
-     - Row switch_ron (switch_ron bench, on-resistance over 0.55 V to 1.25 V at ss_cold and ff_hot). Settle and inl at ss_cold.
-     - Whole run: 257 Ω at ss_cold and 229 Ω at ff_hot, against 500 Ω. Settle 0.0083 % FS and inl 0.0065 % FS at ss_cold. The same bench prints the largest gate-oxide voltage, 1.639 V at vdd 1.62 V and 1.987 V at vdd 1.98 V, which is above vdd during clock edges (see the deviations below).
+     - Every switch on vcm, an output or the virtual grounds is a tg_switch whose NMOS gate rides on a 250 fF bootstrap capacitor tied to the driven terminal. The CMFB switches stay plain.
+     - Row switch_ron (switch_ron bench, on-resistance over 0.55 V to 1.25 V at ss_cold and ff_hot, drawn switch). Settle and inl at ss_cold. The CMFB switch R·C in the ota_ac bench.
+     - CI run: 257 Ω at ss_cold and 228 Ω at ff_hot, against 500 Ω. Settle 0.0070 % FS and inl 0.0057 % FS at ss_cold. Crossing run: at most 366 Ω (ss transistors, cap low, 105 °C), and the CMFB switch R·C at most 23.7 ns against 50 ns (ss transistors, cap low, −40 °C).
    * - 3
      - PMOS pull-up from vr is too weak at −40 °C, the mass rises in about 1 µs
      - serious
      - The excitation_driver connects vr through a bootstrapped NMOS switch and vss through an NMOS switch, break-before-make.
      - Rows mass_edge, reference_edge, edge_skew and drive_settle of the channel bench at every corner, which also prints the input common-mode excursion. Block runs of the driver bench at ss_cold and ff_cold.
-     - Whole run: mass rise at most 5.19 ns, reference fall at most 7.78 ns (both at ss_hot), skew −0.80 ns to +0.19 ns, drive error 200 ns after p1 falls at most 5.4 µV. The input common mode peaks 159 mV from its level at ss_cold (down to 0.746 V) and 104 mV at ff_cold, at the edges while the loop is open. The bench prints the peak, not its length, and no row judges it. Block runs: rise 4.58 ns and 2.06 ns, fall 5.71 ns and 2.62 ns, settling 19.0 ns and 9.1 ns at ss_cold and ff_cold.
+     - CI run: mass rise at most 5.83 ns, reference fall at most 7.30 ns (both at ss_hot), skew −2.41 ns to −0.77 ns, drive error 200 ns after p1 falls at most 16.5 µV (ss_hot). The input common mode peaks 122 mV from its level at ss_cold and 102 mV at ff_cold, at the edges while the loop is open. The bench prints the peak, not its length, and no row judges it. Block runs: rise 4.56 ns and 2.01 ns, fall 6.03 ns and 2.75 ns, settling 21.7 ns and 9.9 ns at ss_cold and ff_cold.
    * - 4
      - The transfer equation left out the input common-mode step Δvicm
      - serious
@@ -51,25 +51,25 @@ Findings of the first review
      - serious
      - C2 is six units of 125 fF (750 fF), for 2.40 mV/fF at tt.
      - inl and gain at ff_cold and ff_hot. The crossing run of ss transistors with cap low at 1.62 V.
-     - Whole run: inl 0.0345 % FS at ff_cold and 0.0262 % FS at ff_hot, gain 2.661 mV/fF at both. The OTA gain at abs(Vod) = 0.55 V is 74.3 dB in a block run of ota_ac at tt only. The crossing run has not been made (pending item crossings).
+     - CI run: inl 0.0329 % FS at ff_cold and 0.0075 % FS at ff_hot, gain 2.697 mV/fF and 2.696 mV/fF. The OTA gain at abs(Vod) = 0.55 V is 76.8 dB at tt and 70.8 dB at ss_hot in block runs of ota_ac. Crossing run: at ss transistors with cap low at 1.62 V the gain at abs(Vod) = 0.55 V is 76.8 dB (−40 °C) and 70.8 dB (105 °C), and every row is met there.
    * - 7
      - A 10 µm MIM unit is 206 fF, so Cref misses the sensor by 3 %
      - moderate
-     - The unit is 7.76 µm square (125 fF), with C2 from 6 units and Cref from 8, and 26 dummies around them.
-     - Row cap_values (cap_values bench at tt).
-     - Whole run: the worst of C2P, C2N, CrefP and CrefN is 0.109 % from 750 fF and 1 pF.
+     - The unit is 7.53 µm square, 118.0 fF in the schematic and 125 fF as extracted with the array's wiring (finding 13), with C2 from 6 units and Cref from 8, and 26 dummies around them.
+     - Row cap_values (cap_values bench at tt, extracted array).
+     - CI run: the worst of C2P, C2N, CrefP and CrefN is 0.062 % from 750 fF and 1 pF.
    * - 8
      - Drivers switched by p2 move the mass while C2 is still connected
      - moderate
      - The excitation follows p1 (the mass driver from p1b, the reference driver from p1), so both drives move only inside the gaps.
      - Settle at ff_hot and ff_cold, read at the sample strobe (second case 1 below).
-     - Whole run: settle 0.0348 % FS at ff_hot and 0.0096 % FS at ff_cold.
+     - CI run: settle 0.0339 % FS at ff_hot and 0.0174 % FS at ff_cold.
    * - 9
      - The reset-phase loop had no row and could ring through the switch resistance
      - moderate
      - The virtual-ground switch is at most 257 Ω (finding 2), and the reset-phase margin is the project's row pm_reset.
      - Row pm_reset (stability bench, Middlebrook injection in the reset configuration) at every corner.
-     - Whole run: 81.8° at ss_cold, 81.8° at ff_cold, at least 81.8° everywhere. pm_diff is at least 86.3° and pm_cm at least 79.9°.
+     - CI run: 82.0° at ss_cold, 82.3° at ff_cold, at least 82.0° everywhere. pm_diff is at least 88.2° and pm_cm at least 81.8°.
    * - 10
      - model_gain had only an upper bound
      - moderate
@@ -81,7 +81,7 @@ Findings of the first review
      - no fault in the row
      - Offset runs at tt alone with 30 samples at −40 °C and 105 °C, and every bench runs at reltol 1e-4 with Gear integration.
      - CPU of one whole-channel cycle, and of the whole run.
-     - A block run of the channel bench at tt took 21.4 s of CPU for 8 cycles, or 2.7 s a cycle with the parse and operating point, within the budget of 3 s. The whole run took 5 min 24 s on 8 cores and 35.5 CPU-minutes, within 20 minutes. The README has the time of each bench.
+     - CI run: the channel bench (8 cycles) took 26 s to 31 s a corner with the drawn core, with about eight runs sharing the machine, or about 3.6 s a cycle with the parse and operating point, a little over the budget of 3 s. `signoff run signoff/hosta_charge.toml` took 455 s on 8 cores, within 20 minutes, and the whole CI 604 s, within 30 minutes. The README has the time of each bench.
 
 Cases of the second review
 --------------------------
@@ -99,19 +99,113 @@ Cases of the second review
      - The converter has no signal that tells it when to sample. It held for the plan, whose port table had no strobe, which was seen by reading the table.
      - The phase_generator drives its output p2e, which falls ahead of p2 and is sized for 50 fF, straight to the top-level output `sample`. The benches load it with 50 fF. Every channel bench reads its samples at the falling edge of `sample`.
      - Row strobe_lead (phase bench): `sample` falls 2 ns to 6 ns before p2 at every corner.
-     - Whole run: 2.75 ns (ff_hot) to 4.53 ns (ss_cold). The channel rows above are all read at the strobe.
+     - CI run: 2.95 ns (ff_hot) to 4.85 ns (ss_cold). The channel rows above are all read at the strobe.
    * - 2
      - The settle bench cancels any error left by an incomplete reset. It held for the plan, whose settle bench stretched only p2, which was seen by reading the bench definition. No run was made with weakened switches to show the error, because the design is not weakened for a test.
      - The settle bench steps ΔC from 0 to +200 fF, back to 0 and to −200 fF. It compares the first normal-rate sample after each step with a sample from a cycle at the final ΔC in which p1 and p2 are both held for 20 µs.
      - Row settle at every corner.
-     - Whole run: 0.0071 % FS to 0.0348 % FS, worst at ff_hot.
+     - CI run: 0.0068 % FS to 0.0339 % FS, worst at ff_hot.
+
+Findings of the review of the layout and model plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 20 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix as built
+     - Test or run
+     - What it showed
+   * - 12
+     - input_range probed the pair's devices, which an extracted netlist renames
+     - serious
+     - The ota_cm bench holds both outputs at vcm through ammeters and reads the differential output current per input volt at the OTA's ports. No bench probes a drawn cell's devices. Benches that read a drawn cell's inner nets (switch_ron, the channel's oxide figure, the small-signal benches' bootstrap holds) read nets that the layout labels.
+     - Row input_range at ss_cold on the extracted OTA.
+     - CI run: 0.973 at ss_cold, extracted. Crossing run: at least 0.973.
+   * - 13
+     - Magic's MIM fringe puts the extracted array 4.7 % above the schematic
+     - serious
+     - The unit is sized from `signoff extract` of the drawn array: 7.53 µm, because the array's own wiring adds about 9 fF to each C2 and 11 fF to each Cref on top of the fringe, so 7.58 µm read 1.44 % high (doc/failures/cap_array-unit-size.rst). cap_values and every channel row see the extracted array. The noise bench takes C2, Cref and the island from an array, an OTA and an open switch measured at their ports in its own deck.
+     - cap_values and gain_tt on the extracted array; gain at every corner.
+     - CI run: cap_values 0.062 %, gain_tt 2.436 mV/fF, gain 2.211 to 2.697 mV/fF. The schematic view of the array reads 707.8 fF for C2 (5.6 % low), which no row judges.
+   * - 14
+     - Δvicm from an operating point is zero
+     - serious
+     - To be taken from the extracted capacitances or a one-cycle transient by the model bench.
+     - model_gain at every corner, and a unit test of the sign of Δvicm.
+     - Not built yet: the model and its bench are open in the pending list.
+   * - 15
+     - A C2 of five units moves model and transistors together
+     - serious
+     - The model fault is to be a slip that the block runs do not carry into the model. The one array fault built so far patches the layout script alone and is caught by LVS.
+     - The model's [[fault]].
+     - Not built yet (pending item fault_model).
+   * - 16
+     - A script that ends with `save` writes an empty cell
+     - serious
+     - Every script ends with `writeall force` in build/layout, and every script first empties its cell, because `load` reads the last build and new shapes were painted over old ones (doc/failures/cap_array-stale-cell.rst, sc_cmfb-stale-cell.rst). `make layout` removes each old cell before it runs the script. tg_switch draws its devices under names of its own, because the generator's cell names can collide between different devices (doc/failures/tg_switch-generator-names.rst).
+     - `make layout` on a clean clone, then LVS of each cell in its configuration.
+     - CI run: LVS matches for all four cells (ota 69 devices, tg_switch 21, sc_cmfb 20, cap_array).
+   * - 17
+     - Dropping the estimated loads with a cell's inner loads makes the channel lighter
+     - moderate
+     - The loads of the wires between blocks (20 fF on the virtual grounds and outputs, 5 fF on cmfb, vbcm, c2p, c2n and ref) stand in charge_amplifier and static_channel. Each drawn cell's schematic lost only its inner loads.
+     - Noise and pm_diff on the extracted core.
+     - CI run: noise 0.199 fF at 105 °C, pm_diff at least 88.2°. The same bench on the schematic view, with the OTA's final sizes and no cell yet drawn, gave 0.1955 fF at ss_cold (attempt 15 in doc/noise.rst).
+   * - 18
+     - An injection bench with an OTA reads the OTA's stored offset
+     - moderate
+     - The injection bench holds two drawn switches clocked by the phase generator, each driven through the OTA's output resistance (11.4 MΩ at tt, from an .ac run of the OTA at its operating point) onto a 4.0 pF MIM island, and reads the charge that moves onto each island across the fall of p1e.
+     - The tg_switch row offset, and the project row stored_offset, which puts 5 mV between the two drives and must read zero.
+     - CI run: offset within −0.146 fF and +0.163 fF (mean ± 3σ of 30 samples at −40 °C and 105 °C); stored_offset −0.0049 fF to −0.0079 fF against ±0.05 fF. The planted bench fault that reads the stored charge instead reads 11 fF and is caught.
+   * - 19
+     - vgp and vgn cannot be routed as mirror images
+     - moderate
+     - vgp lanes run in the even column gaps to a bus above the array and vgn lanes in the odd gaps to a bus below, all of one length, and each net passes 8 ref strips and 6 strips of the other C2 group. Six short met2 underpasses carry bottom-plate tracks under the column-4 units and the side buses.
+     - The cap_array row offset.
+     - CI run: within −0.407 fF and +0.380 fF (mean ± 3σ of 30 samples at −40 °C and 105 °C). Extracted coupling ref to vgp 55.81 fF against ref to vgn 55.86 fF (`signoff extract`).
+
+Cases found in the later work
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 28 22 26
+
+   * - #
+     - Case
+     - Fix as built
+     - Test or run
+     - What it showed
+   * - 3
+     - Noise had the least margin of any row, 0.263 fF against 0.3 fF at ss_cold and 105 °C, and the bench assumed 0.1 pF for the OTA input where the OTA has 0.18 pF to 0.37 pF.
+     - The reset and transfer loops are single-pole, so their sampled noise falls with the capacitance at the OTA output and not with gm. The OTA carries a 3 pF MIM load on each output, 12 µm input units and longer sinks (doc/noise.rst lists the fifteen attempts). The noise bench measures the island at the ports and prints the reset part against its kT/C floor.
+     - Row noise at every corner at 105 °C.
+     - CI run: 0.1994 fF at ss_cold and ss_hot, 0.1889 fF at ff. The reset part is 0.176 fF, 1.48 times its floor, and the transfer part 0.093 fF.
+   * - 4
+     - The kit's rule capm.10 (a MIM capacitor must not straddle nwell, diff, tap, poly, li1 or met1) is held by neither sign-off deck, and the OTA and tg_switch had their capacitors over their devices (618 and 87 shapes).
+     - The capacitors stand beside the devices in every cell. The project's own check, checks/capm_clear.drc, run by `make capm-check`, allows no shape of those layers under a MIM at all, and stands in for the rule (pending item capm_clear, a 'tool:' row).
+     - `make capm-check` in CI.
+     - CI run: 0 shapes in each of the four cells.
+   * - 5
+     - The bootstrapped gates exceeded vdd at clock edges, by 19 mV in the switch bench and 42 mV in the driver bench, and in the channel by up to 92 mV at ss_cold, because the phase generator's outputs went 115 mV beyond the rails and p1b fell 0.15 ns before p1 rose.
+     - Loads on the driver's floating inner nodes, a lift track order in the switch, and a phase generator whose pairs are split on a sharp node into balanced halves with the predriver kick cancelled (doc/failures/phase_generator-*.rst, tg_switch-lift-*.rst). The reference driver's down node carries 40 fF against the mass driver's release.
+     - Project row oxide_stress: the largest gate-oxide voltage of the six switches and both drivers in the channel, less vdd, at most 20 mV. The phase bench prints the pair skew and the overshoot beyond the rails with the real blocks as loads.
+     - CI run: 11.4 mV to 19.7 mV (ff_cold), a margin of 0.3 mV at ff_cold. Crossing run: at most 18.0 mV. Block runs: the switch bench 1.626 V at vdd 1.62 V, the driver bench 1.652 V at ss_cold and 1.993 V at ff_cold with the bench's own clocks.
 
 Deviations from the plan
 ------------------------
 
 The NMOS dummy of tg_switch is driven by clkb directly, not from a bootstrap of its own. A bootstrapped dummy draws its gate charge from the virtual ground through its capacitor and so cancels nothing (doc/failures/tg_switch-dummy-bootstrap.rst).
 
-The bootstrapped gates of tg_switch and excitation_driver hold Vgs at vdd while on, but the largest oxide voltage exceeds vdd at the clock edges, by up to 19 mV in the switch bench (1.639 V at ss_cold) and 42 mV in the driver bench (1.662 V at ss_cold, 2.010 V at ff_cold at vdd 1.98 V). This stands open in the pending list as oxide_edges.
+The bootstrapped gates of tg_switch and excitation_driver hold Vgs at vdd while on, and in the channel the largest oxide voltage stays within 20 mV above vdd at the clock edges (case 5 above). The driver's own bench, whose input comes from a bench inverter, still reads up to 32 mV above vdd.
+
+MIM capacitors stand beside the devices in every drawn cell, where the plan allowed them over the transistors, because of the rule capm.10 (case 4 above). The OTA is 81.96 × 149.1 µm and tg_switch 32.45 × 22.0 µm as a result.
+
+The OTA carries a 3 pF MIM load on each output, which the plan did not have, to lower the sampled noise (case 3 above).
 
 The sensor bench model carries a ΔC that changes during a run as the charge on a holding capacitor, because a behavioural current from ddt lost charge (doc/failures/sensor-ddt-charge.rst).
 

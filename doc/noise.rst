@@ -78,3 +78,5 @@ Every figure below is noise_ff of `signoff sim CONFIG noise --corner ss_cold` (s
      - as 14 with 3 pF loads (the OTA as committed)
      - 0.1955 fF
      - reset part 0.173 fF (1.47 times its floor), transfer part 0.092 fF
+
+On the extracted core (the four drawn cells extracted, the phase generator and the drivers as schematics) the CI run of 2026-12-23 on commit b6b4a46 gives 0.1994 fF at ss_cold and ss_hot and 0.1889 fF at ff_cold and ff_hot, all at 105 °C. The reset part is 0.176 fF, 1.48 times its floor of 0.119 fF, and the transfer part 0.093 fF. The extracted OTA input adds 366 fF to each island.

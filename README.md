@@ -1,6 +1,6 @@
 # hosta-charge
 
-hosta-charge is a fully differential switched-capacitor charge amplifier on SKY130 for a differential MEMS capacitive accelerometer. It reads plates of 1 pF + ΔC and 1 pF − ΔC (|ΔC| ≤ 200 fF full scale) at 500 kS/s and gives a differential voltage of about 2.4 mV/fF for the incremental converter that will follow it on the same die. The two-phase cycle keeps the correlated double sampling of the single-ended charge amplifier, so the OTA's offset and flicker noise are taken out in the reset phase. The swing is differential and the pedestal of the virtual-ground switches is common mode. A 1 pF MIM reference capacitor at each input, driven in antiphase to the proof mass, cancels the baseline, so only ΔC reaches the feedback capacitors. Every block is hand-written SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1.
+hosta-charge is a fully differential switched-capacitor charge amplifier on SKY130 for a differential MEMS capacitive accelerometer. It reads plates of 1 pF + ΔC and 1 pF − ΔC (|ΔC| ≤ 200 fF full scale) at 500 kS/s and gives a differential voltage of about 2.4 mV/fF for the incremental converter that will follow it on the same die. The two-phase cycle keeps the correlated double sampling of the single-ended charge amplifier, so the OTA's offset and flicker noise are taken out in the reset phase. The swing is differential and the pedestal of the virtual-ground switches is common mode. A 1 pF MIM reference capacitor at each input, driven in antiphase to the proof mass, cancels the baseline, so only ΔC reaches the feedback capacitors. Every block is hand-written SPICE on nfet_01v8, pfet_01v8 and cap_mim_m3_1, and the four core cells (ota, sc_cmfb, tg_switch and cap_array) are drawn in Magic from the kit's device generators.
 
 ```
    vr --[excitation_driver, in = p1b]-- mass --+-- 1 pF + dC -- stp    (sensor, off chip)
@@ -21,49 +21,73 @@ In the reset phase (p1) each output is shorted to the opposite input through a b
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/hosta_charge.toml` of 2026-12-23, made on the circuits, benches and measurements of the commit that added this table, on the schematic view (no block is drawn yet). Each is the worst over the corners that the row names. Rows marked (project) are the project's own, and guard the findings of the design review (doc/design_review.rst). The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
+Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit b6b4a46 (`.ci/run`, which ran `signoff run` on every configuration in signoff/). Each is the worst over the corners that the row names. The view column says what was simulated. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are extracted from their layouts (capacitance only) while phase_generator and excitation_driver, which are not drawn, are schematics. signoff reports such a row as "on the schematic", because not every block in it is extracted. Rows marked (project) are the project's own and guard the findings of the design review (doc/design_review.rst). The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
 
-| Row | Limit | Worst figure | Where | Status |
-| --- | --- | --- | --- | --- |
-| gain_tt | 2.28 to 2.52 mV/fF | 2.398 mV/fF | tt | met |
-| gain | 2.0 to 2.9 mV/fF | 2.169 mV/fF (highest 2.661) | ss_hot (ff_cold) | met |
-| inl | at most 0.2 % FS | 0.0345 % FS | ff_cold | met |
-| settle | at most 0.1 % FS | 0.0348 % FS | ff_hot | met |
-| noise | at most 0.3 fF | 0.263 fF | ss_cold at 105 °C | met |
-| offset | ±2 fF, mean ± 3σ of 30 samples | ±0.536 fF | tt at 105 °C | met |
-| pm_diff | at least 60° | 86.3° | ff_cold | met |
-| pm_cm | at least 50° | 79.9° | ss_cold | met |
-| power | at most 1 mW | 0.276 mW | tt | met |
-| startup | at most 25 cycles | 10 cycles | ss_cold | met |
-| model_gain | at most 1 % | not measured, the model is not written | | open |
-| inl_stretch (stretch) | at most 0.05 % FS | 0.0345 % FS | ff_cold | met |
-| sndr_model (stretch) | at least 60 dB | not measured, the model is not written | | open |
-| pm_reset (project) | at least 45° | 81.8° | ss_cold | met |
-| input_range (project) | gm ratio at least 0.8 | 0.960 | ss_cold | met |
-| switch_ron (project) | at most 500 Ω | 257 Ω | ss_cold | met |
-| drive_settle (project) | at most 90 µV | 5.4 µV | ff_hot | met |
-| mass_edge (project) | at most 20 ns | 5.19 ns | ss_hot | met |
-| reference_edge (project) | at most 20 ns | 7.78 ns | ss_hot | met |
-| edge_skew (project) | ±5 ns | −0.80 ns | ss_hot | met |
-| gap_p1_p2 (project) | 5 ns to 30 ns | 8.28 ns (longest 22.7 ns) | ff_cold | met |
-| gap_p2_p1 (project) | 5 ns to 30 ns | 6.96 ns (longest 23.5 ns) | ff_cold | met |
-| early_reset (project) | at least 1 ns | 1.73 ns | ff_cold | met |
-| strobe_lead (project) | 2 ns to 6 ns | 2.75 ns (longest 4.53 ns) | ff_hot | met |
-| cap_values (project) | at most 1 % | 0.109 % | tt | met |
+| Row | Limit | Worst figure | Where | View | Status |
+| --- | --- | --- | --- | --- | --- |
+| gain_tt | 2.28 to 2.52 mV/fF | 2.436 mV/fF | tt | extracted core | met |
+| gain | 2.0 to 2.9 mV/fF | 2.211 mV/fF (highest 2.697) | ss_hot (ff_cold) | extracted core | met |
+| inl | at most 0.2 % FS | 0.0329 % FS | ff_cold | extracted core | met |
+| settle | at most 0.1 % FS | 0.0339 % FS | ff_hot | extracted core | met |
+| noise | at most 0.3 fF | 0.199 fF | ss_cold and ss_hot at 105 °C | extracted core | met |
+| offset | ±2 fF, mean ± 3σ of 30 samples | −0.399 fF | tt at 105 °C | extracted core with mismatch | met |
+| pm_diff | at least 60° | 88.2° | tt | extracted core | met |
+| pm_cm | at least 50° | 81.8° | ss_cold | extracted core | met |
+| power | at most 1 mW | 0.275 mW | tt | extracted core | met |
+| startup | at most 25 cycles | 11 cycles | ss_cold | extracted core | met |
+| model_gain | at most 1 % | not measured, the model is not written | | model | open |
+| inl_stretch (stretch) | at most 0.05 % FS | 0.0329 % FS | ff_cold | extracted core | met |
+| sndr_model (stretch) | at least 60 dB | not measured, the model is not written | | model | open |
+| ota: pm_diff | at least 60° | 88.2° | tt | drawn OTA, rest schematic | met |
+| sc_cmfb: pm_cm | at least 50° | 81.5° | ss_cold | drawn CMFB, rest schematic | met |
+| tg_switch: offset | ±2 fF, mean ± 3σ of 30 samples | +0.163 fF | tt at −40 °C | two drawn switches with mismatch | met |
+| cap_array: offset | ±2 fF, mean ± 3σ of 30 samples | −0.407 fF | tt at −40 °C | drawn array with mismatch | met |
+| pm_reset (project) | at least 45° | 82.0° | ss_cold | extracted core | met |
+| input_range (project) | gm ratio at least 0.8 | 0.973 | ss_cold | extracted OTA | met |
+| switch_ron (project) | at most 500 Ω | 257 Ω | ss_cold | extracted switch | met |
+| drive_settle (project) | at most 90 µV | 16.5 µV | ss_hot | extracted core | met |
+| mass_edge (project) | at most 20 ns | 5.83 ns | ss_hot | extracted core | met |
+| reference_edge (project) | at most 20 ns | 7.30 ns | ss_hot | extracted core | met |
+| edge_skew (project) | ±5 ns | −2.41 ns | ss_hot | extracted core | met |
+| oxide_stress (project) | at most 20 mV | 19.7 mV | ff_cold | extracted core | met |
+| gap_p1_p2 (project) | 5 ns to 30 ns | 8.60 ns (longest 23.4 ns) | ff_cold | schematic generator, extracted loads | met |
+| gap_p2_p1 (project) | 5 ns to 30 ns | 7.06 ns (longest 23.4 ns) | ff_cold | schematic generator, extracted loads | met |
+| early_reset (project) | at least 1 ns | 1.95 ns | ff_cold | schematic generator, extracted loads | met |
+| strobe_lead (project) | 2 ns to 6 ns | 2.95 ns (longest 4.85 ns) | ff_hot | schematic generator, extracted loads | met |
+| stored_offset (project) | ±0.05 fF | −0.0079 fF | ff_cold | two drawn switches | met |
+| cap_values (project) | at most 1 % | 0.062 % | tt | extracted array | met |
 
-Noise is an estimate from two .noise runs at 105 °C, not a transient noise run, because ngspice's devices are silent in transient. The reset run gives the island charge that the opening reset switches freeze, and the transfer run the output noise at the sampling instant. Both leave out the band below fs/10, which the double sampling removes. The model row and the stretch row on the model are open, because the real-number model is not written yet. Open items are listed in `signoff/pending`, which CI prints.
+Noise is an estimate from two .noise runs at 105 °C, not a transient noise run, because ngspice's devices are silent in transient. The reset run gives the island charge that the opening reset switches freeze, and the transfer run the output noise at the sampling instant. Both leave out the band below fs/10, which the double sampling removes. The island capacitance is measured at the ports of the extracted array, OTA and switch. doc/noise.rst gives the breakdown and the attempts that brought the figure from 0.263 fF to 0.199 fF. The model row and the stretch row on the model are open, because the real-number model is not written yet. Open items are listed in `signoff/pending`, which CI prints.
+
+The crossings of the specification's ranges that no locked corner holds (slow transistors with cap low at 1.62 V, fast transistors at 1.62 V, fast transistors with cap high at 1.98 V, each at −40 °C and 105 °C) were run once outside CI with `make crossings` on the same commit. Every row is met there except gain_tt and cap_values, which are typical-corner rows that the cap corners move by design. doc/crossings.rst has every figure.
+
+## Layout
+
+Each drawn cell is one Magic Tcl script in layout/ that places the kit's generated devices and wires them with explicit shapes. `make layout` builds them into build/layout, and each has a configuration of kind analog in signoff/ whose sign-off runs Magic's and KLayout's DRC, netgen's LVS, a capacitance extraction and the cell's row at every corner.
+
+| Cell | Size | Arrangement | Sign-off (CI run) |
+| --- | --- | --- | --- |
+| ota | 81.96 × 149.1 µm | input units ABBA over BAAB with end dummies, mirrored halves, the two 3 pF load capacitors side by side above the devices | SIGNOFF PASS, pm_diff 88.2° to 88.7° |
+| sc_cmfb | 32.70 × 29.13 µm | four capacitors in one row, switch pairs mirrored about the centre | SIGNOFF PASS, pm_cm 81.5° to 90.1° |
+| tg_switch | 32.45 × 22.0 µm | a and b on opposite sides, bootstrap and pump capacitors beside the devices | SIGNOFF PASS, offset within ±0.163 fF |
+| cap_array | 113.5 × 69.1 µm | 4 × 7 common-centroid core in a dummy ring, vgp and vgn in lanes of equal length | SIGNOFF PASS, offset within ±0.407 fF |
+
+The sign-off decks do not hold the kit's rule capm.10 (a MIM capacitor must not straddle nwell, diff, tap, poly, li1 or met1). `make capm-check` stands in for it: checks/capm_clear.drc allows no shape of those layers under any MIM, and it finds none in the four cells. Each configuration has a planted layout fault (tests/faults/), which LVS catches.
 
 ## Commands
 
-You need ngspice, Python 3 with pytest, and `signoff`, the project's sign-off tool. The tests of the measurement scripts run with
+You need ngspice, Magic, netgen, KLayout, Python 3 with pytest, and `signoff`, the project's sign-off tool, which this project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
 
-    make test
-
-The channel at the typical corner, printing its figures, runs with
-
-    make channel
-
-The whole sign-off of every row at every corner runs with `signoff run signoff/hosta_charge.toml`, and `.ci/run` runs the tests, the sign-off and prints the open items. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
+| Command | What it does |
+| --- | --- |
+| `make test` | the pytest tests of the measurement scripts |
+| `make layout` | builds the four drawn cells into build/layout |
+| `make capm-check` | the MIM clearance check on each drawn cell |
+| `make channel` | the channel bench at the typical corner |
+| `make crossings` | the block benches and the channel at the crossings, and writes doc/crossings.rst |
+| `signoff run signoff/hosta_charge.toml` | every channel row at every corner on the extracted core |
+| `signoff run signoff/CELL.toml` | the sign-off of one drawn cell |
+| `.ci/run` | installs what CI uses, runs the tests, the layouts, the clearance check and every sign-off, and prints the open items |
 
 ## Ports
 
@@ -82,29 +106,38 @@ The whole sign-off of every row at every corner runs with `signoff run signoff/h
 
 ## Simulation cost
 
-Every ngspice run uses one thread, at reltol 1e-4 with Gear integration. One whole-channel cycle costs about 2.7 s of CPU: `signoff sim signoff/hosta_charge.toml channel --corner tt -j 1` took 21.4 s of user CPU for 8 cycles, including the parse and the operating point. The whole run above took 5 min 24 s on 8 cores and 35.5 CPU-minutes. The table gives the time of each bench in that run, taken from the file times of each run folder, so each figure is the wall time of a one-thread run on a machine that ran about seven at once. The block benches ota_ac and driver have no row and are not run by `signoff run`. Run them with `signoff sim signoff/hosta_charge.toml ota_ac --corner tt`.
+Every ngspice run uses one thread, at reltol 1e-4 with Gear integration. The CI run above took 604 s on 8 cores. The table gives each step, and the time of each bench from the file times of its run folders, so each figure is the wall time of one-thread runs on a machine that ran about eight at once. The block benches ota_ac and driver have no row and are not run by `signoff run`; `make crossings` runs them.
 
-| Bench | Runs | CPU of all runs | Longest run |
+| Step or bench | Runs | Time of all runs | Longest run |
 | --- | --- | --- | --- |
-| channel (8 cycles) | 5 | 101 s | 22.8 s (ss_cold) |
-| inl (24 cycles) | 5 | 275 s | 61.2 s (ss_cold) |
-| settle (6 normal cycles and 3 cycles of 40 µs, 132 µs in all) | 5 | 152 s | 33.3 s (ss_cold) |
-| offset (5 cycles) | 60 | 781 s | 15.8 s |
-| startup (40 cycles) | 5 | 441 s | 96.5 s (ss_cold) |
-| stability (.ac) | 5 | 191 s | 46.4 s (ss_hot) |
-| noise (.noise) | 5 | 116 s | 28.7 s (ss_hot) |
-| switch_ron | 2 | 34 s | 17.9 s (ss_cold) |
-| phase | 5 | 6 s | 1.6 s (ff_cold) |
-| ota_cm | 1 | 0.9 s | |
-| cap_values | 1 | 0.2 s | |
+| installs, `make test`, `make layout`, `make capm-check` | | 13 s | |
+| `signoff run signoff/hosta_charge.toml` | | 455 s | |
+| channel (8 cycles) | 5 | 145 s | 30.8 s (ss_cold) |
+| inl (24 cycles) | 5 | 406 s | 89.4 s (ss_cold) |
+| settle | 5 | 208 s | 44.0 s (ss_cold) |
+| offset (5 cycles) | 60 | 1081 s | 20.4 s |
+| startup (40 cycles) | 5 | 649 s | 141.5 s (ss_cold) |
+| stability (.ac) | 5 | 224 s | 55.3 s (ff_cold) |
+| noise (.noise) | 5 | 228 s | 53.9 s (ss_cold) |
+| switch_ron | 2 | 31 s | 15.7 s (ss_cold) |
+| phase | 5 | 32 s | 8.3 s (ff_cold) |
+| ota_cm, cap_values | 2 | 1 s | |
+| planted fault reference_in_phase | 1 | 30 s | |
+| `signoff run signoff/ota.toml` (stability) | 5 | 56 s in all, 198 s of runs | 50.0 s |
+| `signoff run signoff/sc_cmfb.toml` (stability) | 5 | 50 s in all, 180 s of runs | 47.4 s |
+| `signoff run signoff/tg_switch.toml` (injection, injection_offset) | 65 | 23 s in all, 118 s of runs | 3.5 s |
+| `signoff run signoff/cap_array.toml` (array) | 60 | 7 s in all, 12 s of runs | 0.4 s |
 
 ## Files
 
 | Folder | Contents |
 | --- | --- |
 | spice/ | one subcircuit a block, and the top level `charge_amplifier` |
+| layout/ | one Magic script a drawn cell |
+| checks/ | the MIM clearance check |
 | benches/ | ngspice testbenches, the sensor model and the shared bench surroundings |
 | measure/ | the measurement scripts that the benches call after each run |
 | tests/ | pytest tests of the measurements, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and a note for each design failure |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners and the script that tabulates them |
+| doc/ | the design review table, the noise attempts, the crossings, and a note for each design failure |
