@@ -6,15 +6,20 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,build/layout/%.mag,$(LAYOUT_SCRIPTS))
 
-.PHONY: channel test signoff layout capm-check crossings clean
+.PHONY: channel test model-test rows signoff layout capm-check crossings datasheet clean
 
 # the channel at the typical corner
 channel:
 	signoff sim $(CONFIG) channel --corner tt
 
-# measurement tests
-test:
+# measurement tests and the model's testbench
+test: model-test
 	$(PYTHON) -m pytest -q tests
+
+model-test:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/charge_amplifier_tb.vvp model/charge_amplifier.sv model/charge_amplifier_tb.sv
+	vvp -n build/model/charge_amplifier_tb.vvp
 
 # drawn cells, each from its own script
 layout: $(LAYOUT_CELLS)
@@ -52,6 +57,16 @@ build/gds/%.gds: build/layout/%.mag
 	echo "load $*; gds write ../gds/$*.gds; quit -noprompt" > build/gds/$*.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../gds/$*.tcl > ../gds/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "gds: $* was not written, see build/gds/$*.log" >&2; exit 1; }
+
+# datasheet plots, each from its own bench run
+datasheet: layout $(LAYOUT_GDS)
+	$(PYTHON) doc/plots/make_plots.py -j $(JOBS)
+
+# the datasheet's table of rows, from the folders of a whole sign-off
+SIGNOFF_RUNS ?= build/signoff
+RUN_LABEL ?= the sign-off run in $(SIGNOFF_RUNS)
+rows:
+	$(PYTHON) doc/rows.py $(SIGNOFF_RUNS) doc/datasheet.md "$(RUN_LABEL)"
 
 # the whole sign-off
 signoff:

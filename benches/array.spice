@@ -31,11 +31,12 @@ rqdiff qdiff 0 1e12
 .tran 0.2n 300n
 
 .control
+set wr_singlescale
+set wr_vecnames
+save v(qdiff) v(ref_src)
 run
-meas tran qstart find v(qdiff) at=90n
-meas tran qend find v(qdiff) at=290n
-let vr_level = v(ref_src)[0]
-let offset = (qend - qstart)*1e3/(2*vr_level)
-echo "offset_ff = $&offset"
+
+* Write the integrated charge and the reference drive
+wrdata array.txt v(qdiff) v(ref_src)
 .endc
 .end

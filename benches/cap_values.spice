@@ -18,35 +18,12 @@ vsense_gn_b vgn_b 0 dc 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vsense_gp_a) i(vsense_gn_a) i(vsense_gp_b) i(vsense_gn_b)
 ac lin 1 1meg 1meg
 
-* Convert the virtual-ground currents to capacitance
-let scale_ff = 1e15/(2*pi*1e6)
-let c2p = abs(imag(i(vsense_gp_a)))*scale_ff
-let c2n = abs(imag(i(vsense_gn_a)))*scale_ff
-let crefp = abs(imag(i(vsense_gp_b)))*scale_ff
-let crefn = abs(imag(i(vsense_gn_b)))*scale_ff
-
-* Compare with 750 fF and 1 pF
-let err_max = 100*abs(c2p/750 - 1)
-let err = 100*abs(c2n/750 - 1)
-if err > err_max
-  let err_max = err
-end
-let err = 100*abs(crefp/1000 - 1)
-if err > err_max
-  let err_max = err
-end
-let err = 100*abs(crefn/1000 - 1)
-if err > err_max
-  let err_max = err
-end
-
-* Report
-echo "c2p_ff = $&c2p"
-echo "c2n_ff = $&c2n"
-echo "crefp_ff = $&crefp"
-echo "crefn_ff = $&crefn"
-echo "err_max_pct = $&err_max"
+* Write the virtual-ground currents
+wrdata cap_values.txt i(vsense_gp_a) i(vsense_gn_a) i(vsense_gp_b) i(vsense_gn_b)
 .endc
 .end

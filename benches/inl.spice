@@ -22,21 +22,14 @@ xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 be
 .include channel_start.spice
 .tran 1n 48.1u 0 20n
 
-.control
-run
-let vod = v(outp) - v(outn)
-let half = v(vdd)[0] / 2
+* nodes that the measurement reads
+.save v(sample) v(outp) v(outn) v(vdd) v(dcff)
 
-* last sample of every point, at the strobe's falling edge
-echo "dc_ff vod_v" > inl_samples.txt
-let point = 0
-while point < 11
-  let edge = 2 * point + 4
-  let dc = -200 + 40 * point
-  meas tran tsample when v(sample)=$&half fall=$&edge
-  meas tran vodk find vod at=$&tsample
-  echo "$&dc $&vodk" >> inl_samples.txt
-  let point = point + 1
-end
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
+run
+wrdata inl_wave.txt v(sample) v(outp) v(outn) v(vdd) v(dcff)
 .endc
 .end

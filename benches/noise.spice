@@ -50,7 +50,9 @@ bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_plate) * v(m
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt = 10
 run
+wrdata noise_tran.txt v(vr2)
 
 * hold every bootstrap top where the transient left it
 let last = length(time) - 1
@@ -61,10 +63,8 @@ foreach copy p1 p2
     alter rforce_{$copy}{$switch} = 1e9
   end
 end
-let vr_level = v(vr2)[last]
-set vr_level = "$&vr_level"
 
-* measure the island parts at 1 MHz, P side then N side
+* probe the island parts at 1 MHz, P side then N side
 alter @vvcm[acmag] = 0
 alter @vcap_vgp[acmag] = 1
 alter @vota_inp[acmag] = 0.5
@@ -72,66 +72,31 @@ alter @vota_inn[acmag] = 0.5
 alter @vota_inn[acphase] = 180
 alter @vsw_b[acmag] = 1
 ac lin 1 1meg 1meg
-let omega = 2*pi*1e6
-let part = abs(imag(i(vcap_c2p)))/omega
-set c2p = "$&part"
-let part = abs(imag(i(vcap_ref)))/omega
-set crefp = "$&part"
-let part = abs(imag(i(vcap_vgp)))/omega
-set arrayp = "$&part"
-let part = abs(imag(i(vcap_vgn)))/omega
-set couple = "$&part"
-let part = abs(imag(i(vota_inp)))/(0.5*omega)
-set amplifier = "$&part"
-let part = abs(imag(i(vsw_b)))/omega
-set switch = "$&part"
+wrdata noise_island_p.txt i(vcap_c2p) i(vcap_ref) i(vcap_vgp) i(vcap_vgn) i(vota_inp) i(vsw_b)
 alter @vcap_vgp[acmag] = 0
 alter @vcap_vgn[acmag] = 1
 ac lin 1 1meg 1meg
-let omega = 2*pi*1e6
-let part = abs(imag(i(vcap_c2n)))/omega
-set c2n = "$&part"
-let part = abs(imag(i(vcap_ref)))/omega
-set crefn = "$&part"
+wrdata noise_island_n.txt i(vcap_c2n) i(vcap_ref)
 alter @vcap_vgn[acmag] = 0
 alter @vota_inp[acmag] = 0
 alter @vota_inn[acmag] = 0
 alter @vsw_b[acmag] = 0
 alter @vvcm[acmag] = 1
 
-* The virtual grounds move in antiphase, so the coupling between them counts twice.
-* The sensor plate, the stator parasitic and the 20 fF wire are the bench's own.
-let plate = 1e-12
-let feedback_f = 0.5*($c2p + $c2n)
-let reference_f = 0.5*($crefp + $crefn)
-let island_f = $arrayp + $couple + $amplifier + $switch + plate + 1e-12 + 20e-15
-let sens = 2*$vr_level/feedback_f
-let c2_ff = 1e15*feedback_f
-let cref_ff = 1e15*reference_f
-let island_ff = 1e15*island_f
-let amplifier_ff = 1e15*$amplifier
-let switch_ff = 1e15*$switch
-echo "c2_ff = $&c2_ff"
-echo "cref_ff = $&cref_ff"
-echo "island_amplifier_ff = $&amplifier_ff"
-echo "island_switch_ff = $&switch_ff"
-echo "island_ff = $&island_ff"
-let share = feedback_f/island_f
-alter vshare_c2 dc = $&share
-let share = plate/island_f
-alter vshare_plate dc = $&share
-let share = reference_f/island_f
-alter vshare_ref dc = $&share
-set feedback_text = "$&feedback_f"
-set island_text = "$&island_f"
-set sens_text = "$&sens"
+* set the island shares from the probes
+* The reset run needs the shares before it starts, so measure.noise runs here
+* on the two probe files and hands the shares back as a raw file.
+shell PYTHONPATH=$ROOT python3 -m measure.noise island .
+load noise_shares.raw
+alter vshare_c2 dc = $&share_c2
+alter vshare_plate dc = $&share_plate
+alter vshare_ref dc = $&share_ref
 
 * Low frequencies are left out: the double sampling removes them below fs/10.
+* The integrated plot's scale is onoise_total, so each file holds both totals.
 noise v(islandp, islandn) vvcm dec 20 50k 1g
-set reset_text = "$&onoise_total"
+wrdata noise_reset.txt inoise_total
 noise v(outp2, outn2) vvcm dec 20 50k 1g
-set transfer_text = "$&onoise_total"
-echo "reset_vrms ctot_f c2_f transfer_vrms sens_v_per_f" > noise_results.txt
-echo "$reset_text $island_text $feedback_text $transfer_text $sens_text" >> noise_results.txt
+wrdata noise_transfer.txt inoise_total
 .endc
 .end

@@ -18,16 +18,14 @@ xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 be
 .include channel_start.spice
 .tran 1n 10.1u 0 20n
 
+* nodes that the measurement reads
+.save v(sample) v(outp) v(outn) v(vdd) v(dcff)
+
 .control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
 run
-let vod = v(outp) - v(outn)
-let half = v(vdd)[0] / 2
-meas tran tzero when v(sample)=$&half fall=3
-meas tran tfull when v(sample)=$&half fall=5
-meas tran vzero find vod at=$&tzero
-meas tran vfull find vod at=$&tfull
-echo "dc_ff vod_v" > offset_samples.txt
-echo "0 $&vzero" >> offset_samples.txt
-echo "200 $&vfull" >> offset_samples.txt
+wrdata offset_wave.txt v(sample) v(outp) v(outn) v(vdd) v(dcff)
 .endc
 .end

@@ -117,39 +117,31 @@ vcs_vbcm vbcm_c 0 0.8
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vcs_vbcm) i(vsense_a) v(outp_a) v(outn_a) i(vsw_out) i(vsw_cmfb)
+save v(vg_tp) v(vg_tn) v(gate_tp) v(gate_tn) v(cmfb_t) v(cmfb_gate_t)
+save v(vg_rp) v(vg_rn) v(gate_rp) v(gate_rn) v(cmfb_r) v(cmfb_gate_r)
+save i(vprobe_tp) i(vprobe_tn) i(vprobe_rp) i(vprobe_rn) i(vprobe_cm) i(vprobe_rcm)
 
 * Cs first, while only the open-loop copy is excited
 echo "ota_ac: CMFB sampling capacitor"
 ac lin 1 1meg 1meg
-let cs_ff = 1e15*abs(imag(i(vcs_vbcm)))/(2*2*pi*1e6)
-echo "cs_ff = $&cs_ff"
-set cs_ff = $&cs_ff
+wrdata ota_ac_cs.txt i(vcs_vbcm)
 
 echo "ota_ac: open loop at vod = 0"
 op
-let idd_ua = 1e6*i(vsense_a)
-echo "idd_ua = $&idd_ua"
+wrdata ota_ac_supply.txt i(vsense_a)
 ac dec 20 1 1g
-let a = v(outp_a) - v(outn_a)
-let phase = 180/pi*cph(a)
-meas ac gain_db find vdb(a) at=1
-meas ac ugf_hz when vdb(a)=0
-meas ac phase_ugf_deg find phase at=ugf_hz
-let ugf_mhz = ugf_hz/1e6
-let ota_pm_deg = 180 + phase_ugf_deg
-echo "ugf_mhz = $&ugf_mhz"
-echo "ota_pm_deg = $&ota_pm_deg"
+wrdata ota_ac_open.txt v(outp_a) v(outn_a)
 
 echo "ota_ac: open loop at vod = +0.55 V and -0.55 V"
 alter vod dc=0.55
 ac lin 1 1 1
-let gain = db(v(outp_a) - v(outn_a))
-set gain_pos = $&gain
+wrdata ota_ac_swing_pos.txt v(outp_a) v(outn_a)
 alter vod dc=-0.55
 ac lin 1 1 1
-let gain = db(v(outp_a) - v(outn_a))
-let gain_swing_db = 0.5*(gain + $gain_pos - abs(gain - $gain_pos))
-echo "gain_swing_db = $&gain_swing_db"
+wrdata ota_ac_swing_neg.txt v(outp_a) v(outn_a)
 alter vod dc=0
 
 echo "ota_ac: loops, voltage injection"
@@ -162,11 +154,7 @@ alter @vprobe_rn[acphase]=180
 alter @vprobe_cm[acmag]=1
 alter @vprobe_rcm[acmag]=1
 ac dec 40 1k 1g
-let tv_diff = -(v(vg_tp) - v(vg_tn))/(v(gate_tp) - v(gate_tn))
-let tv_reset = -(v(vg_rp) - v(vg_rn))/(v(gate_rp) - v(gate_rn))
-let tv_cm = -v(cmfb_t)/v(cmfb_gate_t)
-let tv_cm_reset = -v(cmfb_r)/v(cmfb_gate_r)
-set vplot = $curplot
+wrdata ota_ac_voltage.txt v(vg_tp) v(vg_tn) v(gate_tp) v(gate_tn) v(vg_rp) v(vg_rn) v(gate_rp) v(gate_rn) v(cmfb_t) v(cmfb_gate_t) v(cmfb_r) v(cmfb_gate_r)
 
 echo "ota_ac: loops, current injection"
 alter @vprobe_tp[acmag]=0
@@ -184,64 +172,16 @@ alter @iprobe_rn[acphase]=180
 alter @iprobe_cm[acmag]=1
 alter @iprobe_rcm[acmag]=1
 ac dec 40 1k 1g
-let ia = -0.5*(i(vprobe_tp) - i(vprobe_tn))
-let ti_diff = -(ia - 1)/ia
-let ia = -0.5*(i(vprobe_rp) - i(vprobe_rn))
-let ti_reset = -(ia - 1)/ia
-let ia = -i(vprobe_cm)
-let ti_cm = -(ia - 1)/ia
-let ia = -i(vprobe_rcm)
-let ti_cm_reset = -(ia - 1)/ia
-
-* combine the two injections
-let tv = {$vplot}.tv_diff
-let t_diff = (tv*ti_diff - 1)/(tv + ti_diff + 2)
-let tv = {$vplot}.tv_reset
-let t_reset = (tv*ti_reset - 1)/(tv + ti_reset + 2)
-let tv = {$vplot}.tv_cm
-let t_cm = (tv*ti_cm - 1)/(tv + ti_cm + 2)
-let tv = {$vplot}.tv_cm_reset
-let t_cm_reset = (tv*ti_cm_reset - 1)/(tv + ti_cm_reset + 2)
-
-* read the margins at the unity crossings
-meas ac loop_gain_db find vdb(t_diff) at=1k
-let phase = 180/pi*cph(t_diff)
-meas ac xover_diff_hz when vdb(t_diff)=0
-meas ac phase_diff_deg find phase at=xover_diff_hz
-let phase = 180/pi*cph(t_reset)
-meas ac xover_reset_hz when vdb(t_reset)=0
-meas ac phase_reset_deg find phase at=xover_reset_hz
-let phase = 180/pi*cph(t_cm)
-meas ac xover_cm_hz when vdb(t_cm)=0
-meas ac phase_cm_deg find phase at=xover_cm_hz
-let phase = 180/pi*cph(t_cm_reset)
-meas ac xover_cm_reset_hz when vdb(t_cm_reset)=0
-meas ac phase_cm_reset_deg find phase at=xover_cm_reset_hz
-let pm_diff_deg = 180 + phase_diff_deg
-let pm_reset_deg = 180 + phase_reset_deg
-let pm_cm_deg = 180 + phase_cm_deg
-let pm_cm_reset_deg = 180 + phase_cm_reset_deg
-echo "pm_diff_deg = $&pm_diff_deg"
-echo "pm_cm_deg = $&pm_cm_deg"
-echo "pm_reset_deg = $&pm_reset_deg"
-echo "pm_cm_reset_deg = $&pm_cm_reset_deg"
+wrdata ota_ac_current.txt i(vprobe_tp) i(vprobe_tn) i(vprobe_rp) i(vprobe_rn) i(vprobe_cm) i(vprobe_rcm)
 
 echo "ota_ac: CMFB switch resistance from 0.55 V to 1.25 V"
-set cs = $cs_ff
 dc vsw_level 0.55 1.25 0.01
-let ron_out = 1m/i(vsw_out)
-let ron_cmfb = 1m/i(vsw_cmfb)
-let ron_max = vecmax(abs(ron_out))
-let cmfb_ron_kohm = 0.5*(ron_max + vecmax(abs(ron_cmfb)) + abs(ron_max - vecmax(abs(ron_cmfb))))/1e3
-let cmfb_rc_ns = cmfb_ron_kohm*$cs*1e-3
-echo "cmfb_ron_kohm = $&cmfb_ron_kohm"
-echo "cmfb_rc_ns = $&cmfb_rc_ns"
+wrdata ota_ac_switch.txt i(vsw_out) i(vsw_cmfb)
 
 echo "ota_ac: supply current with en low"
 alter ven dc=0
 op
-let idd_off_ua = 1e6*i(vsense_a)
-echo "idd_off_ua = $&idd_off_ua"
+wrdata ota_ac_supply_off.txt i(vsense_a)
 .endc
 
 .end

@@ -19,30 +19,21 @@ vhold_n outn 0 0.9
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vhold_p) i(vhold_n)
 set levels = ( 0.82 0.85 0.88 0.90 0.93 0.96 1.00 )
-set gm_list = ( )
 let index = 0
 
+* sweep the input common mode
 foreach label 0p82 0p85 0p88 0p90 0p93 0p96 1p00
   let index = index + 1
   set level = $levels[$&index]
   echo "ota_cm: input common mode $level V"
   alter vvicm dc=$level
   ac lin 1 1k 1k
-
-  * The differential input is 1 V, so each side carries half of gm.
-  let gm_us = 1e6*abs(i(vhold_p) - i(vhold_n))
-  echo "gm_{$label}_us = $&gm_us"
-  set gm_list = ( $gm_list $&gm_us )
-  if $level = 0.90
-    set gm_centre = $&gm_us
-  end
+  wrdata ota_cm_{$label}.txt i(vhold_p) i(vhold_n)
 end
-
-echo "ota_cm: lowest gm over the sweep"
-compose gm_values values $gm_list
-let gm_ratio_min = vecmin(gm_values)/$gm_centre
-echo "gm_ratio_min = $&gm_ratio_min"
 .endc
 
 .end

@@ -26,24 +26,14 @@ xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 be
 .include channel_start.spice
 .tran 1n 132.1u 0 20n
 
-.control
-run
-let vod = v(outp) - v(outn)
-let half = v(vdd)[0] / 2
+* nodes that the measurement reads
+.save v(sample) v(outp) v(outn) v(vdd) v(dcff)
 
-* first normal sample after each step and the stretched sample after it
-echo "dc_ff first_v reference_v" > settle_samples.txt
-let step = 0
-while step < 3
-  let first_edge = 4 + 2 * step
-  let reference_edge = 5 + 2 * step
-  let dc = 200 - 200 * step
-  meas tran tfirst when v(sample)=$&half fall=$&first_edge
-  meas tran treference when v(sample)=$&half fall=$&reference_edge
-  meas tran vfirst find vod at=$&tfirst
-  meas tran vreference find vod at=$&treference
-  echo "$&dc $&vfirst $&vreference" >> settle_samples.txt
-  let step = step + 1
-end
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
+run
+wrdata settle_wave.txt v(sample) v(outp) v(outn) v(vdd) v(dcff)
 .endc
 .end

@@ -21,31 +21,14 @@ xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 be
 * every node starts at 0 V
 .tran 1n 80.1u 0 20n uic
 
-.control
-run
-let vod = v(outp) - v(outn)
-let vocm = (v(outp) + v(outn)) / 2
-let half = v(vdd)[length(v(vdd)) - 1] / 2
+* nodes that the measurement reads
+.save v(sample) v(outp) v(outn) v(vdd) v(xbench.vcm)
 
-* One sample a cycle, at the first strobe fall after p2 has begun. A cycle
-* whose strobe never falls gets an invalid sample (0 V, common mode 0 V).
-echo "cycle vod_v vocm_v vcm_v" > startup_samples.txt
-let cycle = 1
-while cycle <= 40
-  let tsample = -1
-  let window = (2 * cycle - 1.5) * 1e-6
-  let vodk = 0
-  let vocmk = 0
-  meas tran tsample when v(sample)=$&half fall=1 td=$&window
-  if tsample > 0
-    if tsample < (2 * cycle + 0.1) * 1e-6
-      meas tran vodk find vod at=$&tsample
-      meas tran vocmk find vocm at=$&tsample
-    end
-  end
-  let vcmk = v(xbench.vcm)[length(v(xbench.vcm)) - 1]
-  echo "$&cycle $&vodk $&vocmk $&vcmk" >> startup_samples.txt
-  let cycle = cycle + 1
-end
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt = 10
+run
+wrdata startup_wave.txt v(sample) v(outp) v(outn) v(vdd) v(xbench.vcm)
 .endc
 .end

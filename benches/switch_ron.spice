@@ -63,123 +63,21 @@ xcref12 b_12 0 sky130_fd_pr__cap_mim_m3_1 w=29.4 l=29.4
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save clk clkb vdd b_11 b_12 i(vdd) i(vclk) i(vclkb) i(vsense10)
+save i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vb8) i(vb9)
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12
+  save a_$k b_$k x{$k}.gate x{$k}.top x{$k}.bottom x{$k}.lift x{$k}.release x{$k}.pump_a x{$k}.pump_b
+end
 run
 
-* on-resistance from the b current late in the third on phase
-let late_on = (time gt 5.90u) * (time lt 5.95u)
-let ron_max = 0
-let on_max = 0
-let off_max = 0
-let k = 1
-foreach name 0p55 0p65 0p75 0p85 0p9 0p95 1p05 1p15 1p25
-  let current = -i(vb$&k)
-  let current_on = mean(late_on*current)/mean(late_on)
-  let ron = 0.01/current_on
-  echo "ron_{$name}_ohm = $&ron"
-  if ron > ron_max
-    let ron_max = ron
-  end
-  * turn-on and turn-off times from the clock crossing vdd/2
-  let reached = (time gt 5.0005u) * (current gt 0.9*current_on)
-  let on_ns = 1e9*(vecmin(time + (1 - reached)) - 5.0005u)
-  let gone = (time gt 6.0005u) * (abs(current) lt 0.1*current_on)
-  let off_ns = 1e9*(vecmin(time + (1 - gone)) - 6.0005u)
-  if on_ns > on_max
-    let on_max = on_ns
-  end
-  if off_ns > off_max
-    let off_max = off_ns
-  end
-  let k = k + 1
-end
-echo "ron_max_ohm = $&ron_max"
-echo "on_ns = $&on_max"
-echo "off_ns = $&off_max"
+* write the b currents, the held nodes, the clocks and the supply currents
+wrdata switch_ron.txt i(vb1) i(vb2) i(vb3) i(vb4) i(vb5) i(vb6) i(vb7) i(vb8) i(vb9) i(vsense10) v(b_11) v(b_12) v(clk) v(clkb) v(vdd) i(vdd) i(vclk) i(vclkb)
 
-* largest gate-oxide voltage over the last on/off cycle, every instance
-let window = time gt 4.99u
-let oxide = 0*time
+* write the gate-oxide nodes of every instance
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12
-  let a = v(a_$k)
-  let b = v(b_$k)
-  let gate = v(x{$k}.gate)
-  let top = v(x{$k}.top)
-  let bottom = v(x{$k}.bottom)
-  let lift = v(x{$k}.lift)
-  let release = v(x{$k}.release)
-  let pump_a = v(x{$k}.pump_a)
-  let pump_b = v(x{$k}.pump_b)
-  let clk = v(clk)
-  let clkb = v(clkb)
-  let supply = v(vdd)
-  let stress = abs(gate - a)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(gate - b)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(gate - bottom)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(gate - lift)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(gate - supply)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(lift - top)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clkb - a)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clkb - b)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clkb - bottom)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clkb - release)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clkb)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clk - b)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clk - lift)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clk - bottom)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clk - release)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(clk - supply)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(supply - release)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(pump_a - supply)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(pump_a - top)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(pump_a - pump_b)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
-  let stress = abs(pump_b - supply)
-  let oxide = 0.5*(oxide + stress + abs(oxide - stress))
+  wrdata switch_ron_{$k}.txt v(a_$k) v(b_$k) v(x{$k}.gate) v(x{$k}.top) v(x{$k}.bottom) v(x{$k}.lift) v(x{$k}.release) v(x{$k}.pump_a) v(x{$k}.pump_b)
 end
-let oxide_max = vecmax(window*oxide)
-echo "oxide_max_v = $&oxide_max"
-let vdd_v = v(vdd)[0]
-echo "vdd_v = $&vdd_v"
-
-* charge into b across the turn-off at 6 us
-let charge = integ(i(vsense10))
-let before = (time gt 5.98u) * (time lt 5.99u)
-let after = (time gt 6.04u) * (time lt 6.05u)
-let injection_fc = 1e15*(mean(after*charge)/mean(after) - mean(before*charge)/mean(before))
-echo "injection_fc = $&injection_fc"
-
-* drift of b over the off phase while a moves
-let start = (time gt 6.02u) * (time lt 6.03u)
-let finish = (time gt 6.97u) * (time lt 6.98u)
-let drift_up_uv = 1e6*(mean(finish*v(b_11))/mean(finish) - mean(start*v(b_11))/mean(start))
-let drift_down_uv = 1e6*(mean(finish*v(b_12))/mean(finish) - mean(start*v(b_12))/mean(start))
-echo "drift_up_uv = $&drift_up_uv"
-echo "drift_down_uv = $&drift_down_uv"
-
-* average supply and clock current for each instance over the last cycle
-let drawn = integ(-i(vdd) - i(vclk) - i(vclkb))
-let first = (time gt 4.99u) * (time lt 5u)
-let last = time gt 6.99u
-let supply_na = 1e9*(mean(last*drawn)/mean(last) - mean(first*drawn)/mean(first))/2u/12
-echo "supply_na = $&supply_na"
 .endc
 .end

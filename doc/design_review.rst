@@ -37,9 +37,9 @@ Findings of the first review
    * - 4
      - The transfer equation left out the input common-mode step Δvicm
      - serious
-     - The real-number model is to carry (vr − Δvicm) with Δvicm taken from a run at the same corner.
-     - model_gain at every corner.
-     - Not built yet. The model and its bench are open in the pending list (model, hosta_charge:spec:model_gain).
+     - model/charge_amplifier.sv carries (vr − Δvicm). The model bench takes Δvicm at each corner from the capacitances of the extracted cells (finding 14).
+     - model_gain at every corner (model bench).
+     - Model CI run: gain_err_pct at most @GAINERR@ % (@GAINERRAT@), with Δvicm from @DVICMLOW@ mV to @DVICMHIGH@ mV over the corners.
    * - 5
      - INL divided by the span reads half as large
      - serious
@@ -73,9 +73,9 @@ Findings of the first review
    * - 10
      - model_gain had only an upper bound
      - moderate
-     - The figure is to be the absolute difference, 100·abs(G_model − G_transistor)/G_transistor.
-     - A unit test of the figure with the model above and below the transistors.
-     - Not built yet, because the model is not written (pending items model and fault_model).
+     - gain_err_pct is 100·abs(G_model − G_transistor)/G_transistor (measure/model.py).
+     - A unit test of the figure with the model above and below the transistors (tests/test_model.py).
+     - The test passes with the model 0.5 % above and 0.5 % below.
    * - 11
      - Offset at five corners and reltol 1e-3
      - no fault in the row
@@ -134,15 +134,15 @@ Findings of the review of the layout and model plan
    * - 14
      - Δvicm from an operating point is zero
      - serious
-     - To be taken from the extracted capacitances or a one-cycle transient by the model bench.
-     - model_gain at every corner, and a unit test of the sign of Δvicm.
-     - Not built yet: the model and its bench are open in the pending list.
+     - Δvicm = (C0 − Cref)·vr over the input node's common-mode capacitance, each part from an .ac run of the extracted array, OTA and open switch and of the sensor model at the corner of the run (model/decks/capacitance.spice).
+     - model_gain at every corner, and unit tests that move Cref 14 % above and below the sensor and check the sign of Δvicm (tests/test_model.py, tests/test_model_bench.py).
+     - Model CI run: Δvicm @DVICMLOW@ mV at ss (cap high) and @DVICMHIGH@ mV at ff (cap low), and model_gain is met at every corner.
    * - 15
      - A C2 of five units moves model and transistors together
      - serious
-     - The model fault is to be a slip that the block runs do not carry into the model. The one array fault built so far patches the layout script alone and is caught by LVS.
-     - The model's [[fault]].
-     - Not built yet (pending item fault_model).
+     - The model fault is tests/faults/bootstrap_on_vss.patch: the bootstrap capacitor of the excitation driver's pull-up returns to vss instead of to the output, so at the slow corners the mass stops short of vr. No block run of the model bench contains the driver, so the model keeps vr. The array fault patches the layout script alone and is caught by LVS.
+     - The [[fault]] entry, which reruns model_gain at every corner.
+     - Model CI run: the fault is caught. A block run at ss_cold gave gain_err_pct 15.0 % with the fault, against 0.18 % without it.
    * - 16
      - A script that ends with `save` writes an empty cell
      - serious

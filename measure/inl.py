@@ -1,7 +1,13 @@
 """Integral nonlinearity against the endpoint line."""
 
-from measure.table import main_guard, read_table, report, run_folder
-import os
+from measure import strobe
+from measure.table import main_guard, report, run_folder
+from measure.wave import value_at
+
+WAVE_FILE = "inl_wave.txt"
+POINTS = 11
+FIRST_EDGE = 4
+EDGES_PER_POINT = 2
 
 
 def inl_pct(capacitances, outputs):
@@ -28,11 +34,43 @@ def inl_pct(capacitances, outputs):
     return 100.0 * worst / full_scale
 
 
+def sweep_samples(time, strobe_wave, vod, capacitance, level):
+    """(edge, time, dC, output) of the last sample of every sweep point.
+
+    Each point holds for EDGES_PER_POINT strobe falls after the first, and its
+    last sample is the fall before the next step of dC.
+    """
+    rows = []
+    for point in range(POINTS):
+        edge = FIRST_EDGE + EDGES_PER_POINT * point
+        when, output = strobe.sample(time, strobe_wave, vod, level, edge)
+        rows.append((edge, when, value_at(time, capacitance, when), output))
+    return rows
+
+
+def read_sweep(folder):
+    wave = strobe.read_run(folder, WAVE_FILE, ["v(sample)", "v(outp)", "v(outn)", "v(vdd)", "v(dcff)"])
+    vod = strobe.differential(wave["v(outp)"], wave["v(outn)"])
+    level = strobe.strobe_level(wave["v(vdd)"])
+    return sweep_samples(wave["time"], wave["v(sample)"], vod, wave["v(dcff)"], level)
+
+
+def samples(folder):
+    """dC in fF and differential output in V of the sweep in a run folder."""
+    rows = read_sweep(folder)
+    return [dc for _, _, dc, _ in rows], [output for _, _, _, output in rows]
+
+
 def main():
-    path = os.path.join(run_folder(), "inl_samples.txt")
-    table = read_table(path, ["dc_ff", "vod_v"])
-    print(f"inl: {len(table['dc_ff'])} points from {path}")
-    report({"inl_pct": inl_pct(table["dc_ff"], table["vod_v"])})
+    folder = run_folder()
+    rows = read_sweep(folder)
+    print(f"inl: {len(rows)} points from {WAVE_FILE}")
+
+    # print each sample as the bench did
+    for edge, when, dc, output in rows:
+        print(f"inl: strobe fall {edge}, dC {dc:g} fF")
+        report({"tsample": when, "vodk": output})
+    report({"inl_pct": inl_pct([dc for _, _, dc, _ in rows], [v for _, _, _, v in rows])})
 
 
 if __name__ == "__main__":

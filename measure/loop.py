@@ -24,6 +24,20 @@ def loop_gain(va, vb, forward_current, return_current):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def unwrapped_phase_deg(gains):
+    """Phase of each gain in degrees, unwrapped from the first."""
+    phases = []
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if phases:
+            while phase - phases[-1] > 180:
+                phase -= 360
+            while phase - phases[-1] < -180:
+                phase += 360
+        phases.append(phase)
+    return phases
+
+
 def phase_margins(freqs, gains):
     """Phase margin, in degrees, at every frequency where |T| falls through 1.
 
@@ -34,15 +48,7 @@ def phase_margins(freqs, gains):
         raise ValueError("need at least two frequencies")
     if any(b <= a for a, b in zip(freqs, freqs[1:])):
         raise ValueError("frequencies must rise")
-    phases = []
-    for gain in gains:
-        phase = math.degrees(cmath.phase(gain))
-        if phases:
-            while phase - phases[-1] > 180:
-                phase -= 360
-            while phase - phases[-1] < -180:
-                phase += 360
-        phases.append(phase)
+    phases = unwrapped_phase_deg(gains)
     margins = []
     for k in range(len(freqs) - 1):
         m0, m1 = abs(gains[k]), abs(gains[k + 1])
@@ -57,8 +63,11 @@ def phase_margins(freqs, gains):
     return margins
 
 
-def worst_margin(path):
-    """Lowest phase margin of the loop in one bench file, with its frequency."""
+LOOPS = {"diff_p2": "pm_diff_deg", "cm_p2": "pm_cm_deg", "diff_p1": "pm_reset_deg"}
+
+
+def read_loop(path):
+    """Frequencies and complex loop gains of the loop in one bench file."""
     table = read_table(path, COLUMNS)
     gains = []
     for k in range(len(table["frequency"])):
@@ -67,13 +76,23 @@ def worst_margin(path):
         forward = complex(table["ifwd_re"][k], table["ifwd_im"][k])
         back = complex(table["iret_re"][k], table["iret_im"][k])
         gains.append(loop_gain(va, vb, forward, back))
-    return min(phase_margins(table["frequency"], gains), key=lambda item: item[1])
+    return table["frequency"], gains
+
+
+def loop_gains(folder):
+    """(frequency in Hz, complex loop gain) lists of every loop in a run folder, by loop name."""
+    return {loop: read_loop(os.path.join(folder, f"loop_{loop}.txt")) for loop in LOOPS}
+
+
+def worst_margin(path):
+    """Lowest phase margin of the loop in one bench file, with its frequency."""
+    return min(phase_margins(*read_loop(path)), key=lambda item: item[1])
 
 
 def main():
     folder = run_folder()
     figures = {}
-    for loop, name in (("diff_p2", "pm_diff_deg"), ("cm_p2", "pm_cm_deg"), ("diff_p1", "pm_reset_deg")):
+    for loop, name in LOOPS.items():
         frequency, margin = worst_margin(os.path.join(folder, f"loop_{loop}.txt"))
         print(f"loop {loop}: crossover {frequency / 1e6:.4g} MHz")
         figures[name] = margin

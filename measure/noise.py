@@ -2,10 +2,122 @@
 
 import math
 import os
+import sys
 
-from measure.table import main_guard, read_table, report, run_folder
+from measure.table import TableError, main_guard, report, run_folder
+from measure.wave import read_wrdata
 
 BOLTZMANN = 1.380649e-23
+
+# Island parts that the bench holds itself
+PLATE = 1e-12
+STATOR = 1e-12
+WIRE = 20e-15
+
+P_SIDE_FILE = "noise_island_p.txt"
+N_SIDE_FILE = "noise_island_n.txt"
+TRAN_FILE = "noise_tran.txt"
+RESET_FILE = "noise_reset.txt"
+TRANSFER_FILE = "noise_transfer.txt"
+SHARES_FILE = "noise_shares.raw"
+P_SIDE = ["i(vcap_c2p)", "i(vcap_ref)", "i(vcap_vgp)", "i(vcap_vgn)", "i(vota_inp)", "i(vsw_b)"]
+N_SIDE = ["i(vcap_c2n)", "i(vcap_ref)"]
+SHARES = ["share_c2", "share_plate", "share_ref"]
+
+# The OTA probe drives each input with half the differential step.
+OTA_DRIVE = 0.5
+
+
+def capacitance(current, frequency, drive=1.0):
+    """Capacitance that takes a given complex current at a given drive and frequency."""
+    if frequency <= 0 or drive <= 0:
+        raise ValueError("frequency and drive must be positive")
+    return abs(current.imag) / (drive * 2 * math.pi * frequency)
+
+
+def island(p_side, n_side, frequency):
+    """Feedback, reference and island capacitances, in F, from the two probe runs.
+
+    p_side and n_side map each probe source's current to its complex value,
+    with the P and the N virtual ground driven in turn. The virtual grounds
+    move in antiphase, so the coupling between them counts twice: once in the
+    driven node's own current and once in the held node's.
+    """
+    amplifier = capacitance(p_side["i(vota_inp)"], frequency, OTA_DRIVE)
+    switch = capacitance(p_side["i(vsw_b)"], frequency)
+    parts = [capacitance(p_side["i(vcap_vgp)"], frequency),
+             capacitance(p_side["i(vcap_vgn)"], frequency),
+             amplifier, switch, PLATE, STATOR, WIRE]
+    return {
+        "feedback": 0.5 * (capacitance(p_side["i(vcap_c2p)"], frequency)
+                           + capacitance(n_side["i(vcap_c2n)"], frequency)),
+        "reference": 0.5 * (capacitance(p_side["i(vcap_ref)"], frequency)
+                            + capacitance(n_side["i(vcap_ref)"], frequency)),
+        "island": sum(parts),
+        "amplifier": amplifier,
+        "switch": switch,
+    }
+
+
+def shares(capacitances):
+    """Weights of the driven plates in the island charge, each its share of the island."""
+    total = capacitances["island"]
+    if total <= 0:
+        raise ValueError("the island has no capacitance")
+    return {"share_c2": capacitances["feedback"] / total,
+            "share_plate": PLATE / total,
+            "share_ref": capacitances["reference"] / total}
+
+
+def write_raw(path, values):
+    """Write one point of named real values as an ngspice ASCII raw file."""
+    names = list(values)
+    lines = ["Title: island shares", "Date: none", "Plotname: island shares", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\t{name}\tnotype" for k, name in enumerate(names)]
+    lines.append("Values:")
+    lines += [f"{'0' if k == 0 else ''}\t{values[name]!r}" for k, name in enumerate(names)]
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_raw(path, names):
+    """Values of one point from an ASCII raw file of write_raw's form."""
+    if not os.path.isfile(path):
+        raise TableError(f"{path}: no such file")
+    with open(path, encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    try:
+        start = lines.index("Variables:")
+        stop = lines.index("Values:")
+        variables = [line.split()[1] for line in lines[start + 1:stop]]
+        values = [float(line.split()[-1]) for line in lines[stop + 1:] if line.strip()]
+    except (ValueError, IndexError):
+        raise TableError(f"{path}: not a raw file of one point") from None
+    if len(values) != len(variables):
+        raise TableError(f"{path}: {len(values)} values for {len(variables)} variables")
+    table = dict(zip(variables, values))
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise TableError(f"{path}: no variable {', '.join(missing)}")
+    return {name: table[name] for name in names}
+
+
+def read_point(path, names):
+    """The single point of an .ac or integrated-noise wrdata file."""
+    table = read_wrdata(path, names)
+    lengths = {len(values) for values in table.values()}
+    if lengths != {1}:
+        raise TableError(f"{path}: expected one point, found {sorted(lengths)}")
+    return {name: values[0] for name, values in table.items()}
+
+
+def read_island(folder):
+    p_side = read_point(os.path.join(folder, P_SIDE_FILE), ["frequency"] + P_SIDE)
+    n_side = read_point(os.path.join(folder, N_SIDE_FILE), ["frequency"] + N_SIDE)
+    if p_side["frequency"] != n_side["frequency"]:
+        raise ValueError("the two probe runs are at different frequencies")
+    return island(p_side, n_side, p_side["frequency"])
 
 
 def noise_ff(reset_vrms, total_capacitance, feedback_capacitance, transfer_vrms, sensitivity):
@@ -55,15 +167,63 @@ def run_temperature():
     return celsius
 
 
+def sensitivity_v_per_f(reference_voltage, feedback_capacitance):
+    """Differential output per farad of dC: each side moves dC * vr / C2."""
+    if feedback_capacitance <= 0:
+        raise ValueError("the feedback capacitance must be positive")
+    return 2 * reference_voltage / feedback_capacitance
+
+
+def read_run(folder):
+    """Island capacitances, sensitivity and both integrated noise voltages of a run."""
+    capacitances = read_island(folder)
+
+    # check that the island step wrote the shares of these probes
+    applied = read_raw(os.path.join(folder, SHARES_FILE), SHARES)
+    for name, value in shares(capacitances).items():
+        if not math.isclose(applied[name], value, rel_tol=1e-9):
+            raise ValueError(f"{SHARES_FILE} holds {name} {applied[name]!r}, the probes give {value!r}")
+
+    tran = read_wrdata(os.path.join(folder, TRAN_FILE), ["v(vr2)"])
+    reset = read_point(os.path.join(folder, RESET_FILE), ["onoise_total"])["onoise_total"]
+    transfer = read_point(os.path.join(folder, TRANSFER_FILE), ["onoise_total"])["onoise_total"]
+    return {**capacitances, "sensitivity": sensitivity_v_per_f(tran["v(vr2)"][-1], capacitances["feedback"]),
+            "reset_vrms": reset, "transfer_vrms": transfer}
+
+
+def breakdown(folder):
+    """The noise terms of a run folder in fF rms of dC, by name; they add in power."""
+    run = read_run(folder)
+    _, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback"],
+                                  run["transfer_vrms"], run["sensitivity"])
+    return {"reset": reset, "transfer": transfer}
+
+
+def island_main():
+    """Write the shares of the reset run from the probe files in the folder given."""
+    if len(sys.argv) != 3:
+        raise ValueError("usage: python3 -m measure.noise island FOLDER")
+    folder = sys.argv[2]
+    capacitances = read_island(folder)
+    weights = shares(capacitances)
+    write_raw(os.path.join(folder, SHARES_FILE), weights)
+    print(f"noise: island {capacitances['island'] * 1e15:.6g} fF, C2 {capacitances['feedback'] * 1e15:.6g} fF, "
+          f"C2 share {weights['share_c2']:.6g}, written to {SHARES_FILE}")
+
+
 def main():
-    path = os.path.join(run_folder(), "noise_results.txt")
-    table = read_table(path, ["reset_vrms", "ctot_f", "c2_f", "transfer_vrms", "sens_v_per_f"])
-    if len(table["ctot_f"]) != 1:
-        raise ValueError("expected one row of noise results")
-    total, reset, transfer = noise_ff(table["reset_vrms"][0], table["ctot_f"][0], table["c2_f"][0],
-                                      table["transfer_vrms"][0], table["sens_v_per_f"][0])
-    floor = ktc_floor_ff(table["ctot_f"][0], table["c2_f"][0], table["sens_v_per_f"][0],
-                         run_temperature())
+    folder = run_folder()
+    run = read_run(folder)
+    print(f"noise: reset {run['reset_vrms']:.6g} V rms, transfer {run['transfer_vrms']:.6g} V rms, "
+          f"sensitivity {run['sensitivity']:.6g} V/F")
+    report({"c2_ff": 1e15 * run["feedback"], "cref_ff": 1e15 * run["reference"],
+            "island_amplifier_ff": 1e15 * run["amplifier"], "island_switch_ff": 1e15 * run["switch"],
+            "island_ff": 1e15 * run["island"]})
+
+    # refer both parts to dC and compare the reset part with its kT/C floor
+    total, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback"],
+                                      run["transfer_vrms"], run["sensitivity"])
+    floor = ktc_floor_ff(run["island"], run["feedback"], run["sensitivity"], run_temperature())
     print(f"noise: reset part {reset:.4g} fF, transfer part {transfer:.4g} fF, "
           f"reset floor {floor:.4g} fF")
     report({"noise_ff": total, "noise_reset_ff": reset, "noise_transfer_ff": transfer,
@@ -71,4 +231,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    main_guard(island_main if sys.argv[1:2] == ["island"] else main)

@@ -1,8 +1,12 @@
 """Offset at dC = 0, referred to dC."""
 
-import os
+from measure import strobe
+from measure.table import main_guard, report, run_folder
+from measure.wave import value_at
 
-from measure.table import main_guard, read_table, report, run_folder
+WAVE_FILE = "offset_wave.txt"
+ZERO_EDGE = 3
+FULL_EDGE = 5
 
 
 def offset_ff(zero_output, full_output, full_capacitance):
@@ -14,14 +18,22 @@ def offset_ff(zero_output, full_output, full_capacitance):
 
 
 def main():
-    table = read_table(os.path.join(run_folder(), "offset_samples.txt"), ["dc_ff", "vod_v"])
-    if sorted(table["dc_ff"]) != sorted([0.0, max(table["dc_ff"])]) or max(table["dc_ff"]) <= 0:
-        raise ValueError("expected one sample at dC = 0 and one at a positive dC")
-    zero = table["vod_v"][table["dc_ff"].index(0.0)]
-    top = max(table["dc_ff"])
-    full = table["vod_v"][table["dc_ff"].index(top)]
-    print(f"offset: {zero * 1e3:.4g} mV at dC = 0, {full * 1e3:.4g} mV at {top:g} fF")
-    report({"offset_ff": offset_ff(zero, full, top)})
+    folder = run_folder()
+    wave = strobe.read_run(folder, WAVE_FILE, ["v(sample)", "v(outp)", "v(outn)", "v(vdd)", "v(dcff)"])
+    time = wave["time"]
+    vod = strobe.differential(wave["v(outp)"], wave["v(outn)"])
+    level = strobe.strobe_level(wave["v(vdd)"])
+
+    # sample the last cycle at dC = 0 and the last at full scale
+    tzero, vzero = strobe.sample(time, wave["v(sample)"], vod, level, ZERO_EDGE)
+    tfull, vfull = strobe.sample(time, wave["v(sample)"], vod, level, FULL_EDGE)
+    zero_dc = value_at(time, wave["v(dcff)"], tzero)
+    full_dc = value_at(time, wave["v(dcff)"], tfull)
+    if zero_dc != 0 or full_dc <= 0:
+        raise ValueError(f"expected zero and a positive dC at the samples, not {zero_dc:g} and {full_dc:g} fF")
+    print(f"offset: {vzero * 1e3:.4g} mV at zero dC, {vfull * 1e3:.4g} mV at {full_dc:g} fF")
+    report({"tzero": tzero, "tfull": tfull, "vzero": vzero, "vfull": vfull,
+            "offset_ff": offset_ff(vzero, vfull, full_dc)})
 
 
 if __name__ == "__main__":

@@ -1,8 +1,14 @@
 """Clock cycles from power-up to a valid sample."""
 
-import os
+from measure import strobe
+from measure.table import main_guard, report, run_folder
+from measure.wave import value_at
 
-from measure.table import main_guard, read_table, report, run_folder
+WAVE_FILE = "startup_wave.txt"
+CYCLES = 40
+CYCLE = 2e-6
+SEARCH_FROM = 1.5e-6
+SAMPLE_BY = 0.1e-6
 
 
 def cycles_to_valid(outputs, common_modes, vcm, fraction=1e-3, cm_window=0.01):
@@ -27,14 +33,56 @@ def cycles_to_valid(outputs, common_modes, vcm, fraction=1e-3, cm_window=0.01):
     return first_valid
 
 
+def cycle_samples(time, strobe_wave, vod, vocm, level, cycles=CYCLES):
+    """One row a cycle: (strobe time or None, output, common mode, taken).
+
+    Cycle k looks for the first strobe fall after 2k - 1.5 us, inside its p1.
+    A fall later than 2k + 0.1 us belongs to a later cycle, and a cycle
+    without a fall of its own gets an invalid sample of 0 V with a common
+    mode of 0 V, as does a run whose strobe never falls at all.
+    """
+    rows = []
+    for cycle in range(1, cycles + 1):
+        after = CYCLE * cycle - SEARCH_FROM
+        try:
+            when = strobe.strobe_time(time, strobe_wave, level, 1, after)
+        except ValueError:
+            rows.append((None, 0.0, 0.0, False))
+            continue
+        if when < CYCLE * cycle + SAMPLE_BY:
+            rows.append((when, value_at(time, vod, when), value_at(time, vocm, when), True))
+        else:
+            rows.append((when, 0.0, 0.0, False))
+    return rows
+
+
 def main():
-    path = os.path.join(run_folder(), "startup_samples.txt")
-    table = read_table(path, ["cycle", "vod_v", "vocm_v", "vcm_v"])
-    if table["cycle"] != [float(k + 1) for k in range(len(table["cycle"]))]:
-        raise ValueError("cycles are not numbered 1, 2, 3 ...")
-    vcm = table["vcm_v"][-1]
-    print(f"startup: {len(table['cycle'])} cycles, final output {table['vod_v'][-1]:.6g} V")
-    report({"cycles": cycles_to_valid(table["vod_v"], table["vocm_v"], vcm)})
+    folder = run_folder()
+    wave = strobe.read_run(folder, WAVE_FILE, ["v(sample)", "v(outp)", "v(outn)", "v(vdd)", "v(xbench.vcm)"])
+    time = wave["time"]
+    vod = strobe.differential(wave["v(outp)"], wave["v(outn)"])
+    vocm = strobe.common_mode(wave["v(outp)"], wave["v(outn)"])
+
+    # judge the strobe against the settled supply, since vdd ramps from 0 V
+    level = wave["v(vdd)"][-1] / 2
+    if level <= 0:
+        raise ValueError("the supply never rises")
+    vcm = wave["v(xbench.vcm)"][-1]
+    rows = cycle_samples(time, wave["v(sample)"], vod, vocm, level)
+
+    # print each cycle's sample as the bench did
+    for cycle, (when, output, mode, taken) in enumerate(rows, start=1):
+        if when is None:
+            print(f"startup: cycle {cycle} has no strobe fall, invalid sample")
+            continue
+        report({"tsample": when})
+        if taken:
+            report({"vodk": output, "vocmk": mode})
+        else:
+            print(f"startup: cycle {cycle} has no strobe fall of its own, invalid sample")
+    outputs = [output for _, output, _, _ in rows]
+    print(f"startup: {len(rows)} cycles, final output {outputs[-1]:.6g} V")
+    report({"cycles": cycles_to_valid(outputs, [mode for _, _, mode, _ in rows], vcm)})
 
 
 if __name__ == "__main__":

@@ -263,11 +263,10 @@ def test_oxide_excess_needs_a_supply_for_each_row(oxides, supplies):
         channel.oxide_excess_mv(oxides, supplies)
 
 
-def test_channel_command_fails_on_garbled_oxide_table(tmp_path, monkeypatch):
+def test_channel_command_fails_on_garbled_waveforms(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "channel_samples.txt").write_text("dc_ff vod_v\n200 0.48\n-200 -0.48\n")
-    (tmp_path / "channel_supply.txt").write_text("volts current_a\n1.8 -2e-4\n0.9 -2e-6\n")
-    (tmp_path / "channel_oxide.txt").write_text("oxide_v vdd_v\n1.65 1.62\n1.66\n")
+    (tmp_path / "channel_wave.txt").write_text(" time v(sample) v(outp)\n 0 0 0.9\n 1e-9 x 0.9\n")
+    (tmp_path / "channel_oxide_wave.txt").write_text(" time v(vdd)\n 0 1.62\n 1e-9\n")
     from measure.table import main_guard
     with pytest.raises(SystemExit) as stop:
         main_guard(channel.main)

@@ -1,0 +1,138 @@
+# hosta-charge datasheet
+
+hosta-charge is a fully differential switched-capacitor charge amplifier for a differential MEMS capacitive accelerometer, built on SKY130 from nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. The sensor's two plates of 1 pF + ΔC and 1 pF − ΔC (|ΔC| ≤ 200 fF full scale) are read once a clock cycle at 500 kS/s, and the channel gives a differential voltage of about 2.4 mV/fF that an incremental converter on the same die samples at the falling edge of the `sample` strobe. The channel needs no trim and no digital logic: its enable is a pin.
+
+The two-phase cycle keeps the correlated double sampling of the single-ended charge amplifier. The OTA's offset and flicker noise are stored in the reset phase and removed in the transfer phase, and because every node pair is differential the pedestal of the virtual-ground switches is common mode and the swing is twice that of a single-ended channel. A 1 pF MIM reference capacitor at each input is driven in antiphase to the proof mass, so only ΔC reaches the feedback capacitors.
+
+## Block diagram
+
+```
+   vr --[excitation_driver, in = p1b]-- mass --+-- 1 pF + dC -- stp    (sensor, off chip)
+    |                                          +-- 1 pF - dC -- stn
+    +--[excitation_driver, in = p1]---- ref ---+-- CrefP ------ stp    (cap_array)
+                                               +-- CrefN ------ stn
+
+   stp -- ota inp      ota outn --[tg_switch, p1e]-- stp          reset
+   stp -- C2P -- c2p --[tg_switch, p2]-- outn                     transfer
+                 c2p --[tg_switch, p1]-- vcm                      hold
+   (stn, C2N, c2n and outp are wired the same way on the other side)
+
+   outp, outn, vbcm --[sc_cmfb]-- cmfb -- ota
+   clk, en --[phase_generator]-- p1 p1b p1e p1eb p2 p2b, sample
+```
+
+| Block | Contents |
+| --- | --- |
+| ota | folded-cascode fully differential OTA, NMOS input pair, 3 pF MIM load on each output, biased from ibias |
+| sc_cmfb | switched-capacitor common-mode feedback onto the OTA's sinks |
+| tg_switch | transmission gate with a bootstrapped NMOS gate and half-width dummies on its b side, six in the channel |
+| cap_array | C2P and C2N (6 units each, 750 fF) and CrefP and CrefN (8 units each, 1 pF) in a 4 × 7 common-centroid core with a dummy ring |
+| excitation_driver | bootstrapped NMOS switch to vr and NMOS switch to vss, break-before-make, for the mass and the reference |
+| phase_generator | non-overlapping p1, p1e and p2 with their complements and the sample strobe, from clk and en |
+
+## Operation
+
+While clk is high the channel is in the reset phase (p1). Each OTA output is shorted to the opposite input through a bootstrapped switch on the early phase p1e, the outer plates of C2 sit at vcm, the mass is at 0 V and the reference drive at vr. p1e opens first and freezes the charge on the input nodes. When p1 falls the mass steps to vr and the reference drive to 0 V, and after a non-overlap gap the transfer phase (p2) connects C2 to the outputs, so the OTA moves the charge ΔC·vr onto each C2. At the end of p2
+
+    Vod = outp − outn = 2·(vr − Δvicm)·ΔC/C2 · 1/(1 + 1/(A·β))
+
+where Δvicm is the step of the input common mode that the baseline charge (C0 − Cref)·vr causes when Cref differs from the 1 pF plate C0, A is the OTA's gain and β the feedback factor. With vr = 0.9 V and C2 = 750 fF the sensitivity is 2.4 mV/fF at tt, so full scale is about 480 mV differential and ±240 mV on each output. The MIM corners move C2 and Cref together by about ±14 %, so the sensitivity spans 2.2 mV/fF (cap high) to 2.7 mV/fF (cap low).
+
+When en is low the OTA's bias is removed, the phase generator holds p1, and the outputs carry no valid sample. The startup row counts the clock cycles from power-up, with vdd ramped from 0 V in 10 µs, to the first sample after which every sample is valid.
+
+## Ports
+
+| Port | Direction | Use |
+| --- | --- | --- |
+| stp, stn | inout | stators P and N, the virtual grounds |
+| mass | output | proof-mass drive, 0 V while p1 is high and vr otherwise |
+| outp, outn | output | differential output, valid at the falling edge of `sample` |
+| sample | output | sample strobe for the converter, high inside p2 |
+| clk | input | 500 kHz clock, 50 % duty, high selects p1 |
+| en | input | high runs the channel, low removes the bias and holds p1 |
+| ibias | input | 10 µA bias current into the pin |
+| vcm | input | common mode of inputs and outputs, 0.9 V |
+| vr | input | excitation reference, 0.9 V |
+| vdd, vss | supply | 1.62 V to 1.98 V |
+
+## Operating conditions
+
+| Quantity | Value |
+| --- | --- |
+| Supply vdd | 1.62 V to 1.98 V |
+| Temperature | −40 °C to 105 °C |
+| Clock | 500 kHz, 50 % duty, through 50 Ω with 1 ns edges in every testbench |
+| vr | 0.9 V through 50 Ω |
+| vcm | 0.9 V through 50 Ω (keep it within 0.85 V to 0.95 V) |
+| ibias | 10 µA into the pin |
+| Sensor | 1 pF ± ΔC on each plate, 1 pF of stator parasitic to vss on each side |
+| Output load | 1 pF on each output, 50 fF on `sample` |
+
+The testbench sources feed the channel through these source impedances, and every figure in this datasheet was taken with them.
+
+## Connecting the incremental converter
+
+The converter samples outp and outn at the falling edge of `sample`. The strobe falls 2 ns to 6 ns before p2 falls at every corner (the strobe_lead row), while the transfer loop is still closed, so the sample is taken on a settled, driven output. After p2 falls the outputs return to the reset level, so a converter that samples later than the strobe reads the wrong value.
+
+Each output drives up to 1 pF of converter input to vss, which is the load the settling, stability and noise rows were taken with. A larger load slows the transfer loop and must be checked against the settle and pm_diff rows. The output common mode is held at vcm (0.9 V) by the CMFB, and each output swings about ±240 mV at tt and up to ±270 mV at cap low around it. The converter's inputs must therefore accept 0.6 V to 1.2 V. The strobe input of the converter should not exceed 50 fF.
+
+To average, take the mean of every 16 consecutive samples. The model's SNDR row is judged that way (31.25 kS/s after averaging).
+
+## Performance
+
+The table lists every row that the sign-off judges: the specification's rows in the configuration hosta_charge, the project's own rows that guard the design review's findings, and the row of each drawn cell in its own configuration. "Typical" is the figure at tt, "worst" the figure nearest its limit over the corners that the row names. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are simulated from their layouts with extracted capacitance, while phase_generator and excitation_driver, which are not drawn, are schematics. signoff labels such a row "on the schematic" because not every block in it is extracted. A row with a temperature in "worst at" was run at that temperature at the named corner. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
+
+<!-- rows: written by doc/rows.py -->
+<!-- end of rows -->
+
+## Main curves
+
+The plots are made by doc/plots/make_plots.py, which `make datasheet` runs. It runs each bench it plots through signoff at the corners named below, on the extracted core.
+
+PLOTS
+
+## How noise is estimated
+
+ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise row is an estimate from two .noise runs of the channel held in one phase, at 105 °C. The reset run gives the differential charge that the opening reset switches freeze on the two input nodes, and the transfer run gives the differential output noise at the sampling instant. Both are referred to ΔC through the sensitivity 2·vr/C2 and added in power. The band below fs/10 is left out, because the double sampling removes it. The input nodes' capacitance is measured at the ports of an extracted array, an extracted OTA at its operating point and an extracted open switch, so the kT/C part uses the drawn capacitance. doc/noise.rst gives the breakdown and the design steps that brought the figure down.
+
+## Capacitance views
+
+The feedback and reference capacitors are judged on the extracted array. Magic's extraction adds a plate-to-plate fringe capacitance to every MIM unit, so the extracted array reads about 4.7 % above the schematic. The unit is 7.53 µm square, drawn for 125 fF as extracted (118.0 fF in the schematic). The table gives the view each capacitance comes from.
+
+| Capacitance | Value | View |
+| --- | --- | --- |
+| C2P, C2N | 750 fF at tt within 1 % (cap_values row) | extracted array |
+| CrefP, CrefN | 1 pF at tt within 1 % (cap_values row) | extracted array |
+| C2 as the model uses it | C2 less the 6.7 fF that the far C2 plate couples onto each virtual ground, from an .ac run | extracted array, at the corner of the run |
+| Cref, plate, input node totals in the model | from an .ac run of the array, the OTA, an open switch and the sensor model | extracted cells, at the corner of the run |
+| OTA output loads | 3 pF MIM on each output | extracted OTA |
+| Sensor plates and stator parasitics | 1 pF each | testbench sensor model |
+| Wires between blocks | 20 fF on the virtual grounds and outputs, 5 fF on cmfb, vbcm, c2p, c2n and ref | estimates in the top level, which is not drawn |
+
+## Real-number model
+
+model/charge_amplifier.sv is a real-number SystemVerilog model of the channel. It computes one differential sample a clock cycle from the transfer equation, with the settling over the transfer time, the differential pedestal of the virtual-ground switches and a seeded Gaussian noise sample:
+
+    Vod[n] = 2·(vr − Δvicm)·ΔC[n]/C2 · 1/(1 + 1/(A·β)) · (1 − exp(−T2/τ)) + Vinj + e[n],   τ = 1/(2π·β·GBW)
+
+| Port | Type | Use |
+| --- | --- | --- |
+| clk | logic | clock, high selects the reset phase |
+| en | logic | high runs the channel |
+| delta_c_ff | real | ΔC in fF, read when clk falls |
+| outp, outn | real | outputs in V, valid at the falling edge of `sample` |
+| sample | logic | high in the transfer phase, falls with clk rising |
+
+The parameters (VR_V, C2_FF, A_DC, BETA, GBW_HZ, T2_NS, DVICM_V, VINJ_V, NOISE_V, SEED) are set by the model bench at each corner from block runs of the extracted cells: C2 and Cref from an .ac run of the array, the input node's capacitances and so Δvicm and β from an .ac run of the array, the OTA, an open switch and the sensor model, A as the OTA's large-signal gain over the full-scale swing and GBW from its open-loop .ac run with a 1.8 pF load, Vinj from the island charges that two switches leave across p1e, and the noise from the noise estimate above. T2 is the shortest transfer time that the gap and strobe rows allow (964 ns). The bench then runs the model in Icarus Verilog and the transistor channel at ΔC = ±200 fF at the same corner, and prints gain_err_pct, the model's sensitivity against the transistors', and sndr_db for a 180 fF sine near 1 kHz (131 cycles in a coherent record of 4096 averages of 16 samples). Every figure that the model bench prints comes from the model, except transistor_sens_mv_ff, which is its reference.
+
+model/charge_amplifier_tb.sv is a self-checking testbench: it checks the full-scale output and its sign at ±200 fF, zero output at ΔC = 0 without noise, and that no output is unknown after en rises. `make model-test` runs it, and `make test` runs it with the pytest tests.
+
+## Layout
+
+The four core cells are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/, and `make layout` builds them. Each has zero DRC errors in Magic and KLayout, an LVS match in netgen and a capacitance extraction that every channel row simulates.
+
+LAYOUT
+
+## Known limits
+
+The kit's MIM rule capm.10 (a MIM capacitor must not straddle nwell, diff, tap, poly, li1 or met1) is held by neither sign-off deck. `make capm-check` stands in for it in CI and finds no such shape in the four cells. phase_generator and excitation_driver are not drawn, so the channel rows use their schematics with estimated wire loads.
