@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day and commit (doc/crossings.rst).
+This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day and commit (doc/crossings.rst). "Model CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit 78bac56, the first with the real-number model and with every bench measured in Python, whose channel rows are given in the datasheet (doc/datasheet.md).
 
 Findings of the first review
 ----------------------------
@@ -39,7 +39,7 @@ Findings of the first review
      - serious
      - model/charge_amplifier.sv carries (vr − Δvicm). The model bench takes Δvicm at each corner from the capacitances of the extracted cells (finding 14).
      - model_gain at every corner (model bench).
-     - Model CI run: gain_err_pct at most @GAINERR@ % (@GAINERRAT@), with Δvicm from @DVICMLOW@ mV to @DVICMHIGH@ mV over the corners.
+     - Model CI run: gain_err_pct at most 0.181 % (ss_hot), with Δvicm from −28.9 mV to +30.2 mV over the corners.
    * - 5
      - INL divided by the span reads half as large
      - serious
@@ -136,13 +136,13 @@ Findings of the review of the layout and model plan
      - serious
      - Δvicm = (C0 − Cref)·vr over the input node's common-mode capacitance, each part from an .ac run of the extracted array, OTA and open switch and of the sensor model at the corner of the run (model/decks/capacitance.spice).
      - model_gain at every corner, and unit tests that move Cref 14 % above and below the sensor and check the sign of Δvicm (tests/test_model.py, tests/test_model_bench.py).
-     - Model CI run: Δvicm @DVICMLOW@ mV at ss (cap high) and @DVICMHIGH@ mV at ff (cap low), and model_gain is met at every corner.
+     - Model CI run: Δvicm −28.9 mV at ss (cap high) and +30.2 mV at ff (cap low), and model_gain is met at every corner.
    * - 15
      - A C2 of five units moves model and transistors together
      - serious
      - The model fault is tests/faults/bootstrap_on_vss.patch: the bootstrap capacitor of the excitation driver's pull-up returns to vss instead of to the output, so at the slow corners the mass stops short of vr. No block run of the model bench contains the driver, so the model keeps vr. The array fault patches the layout script alone and is caught by LVS.
      - The [[fault]] entry, which reruns model_gain at every corner.
-     - Model CI run: the fault is caught. A block run at ss_cold gave gain_err_pct 15.0 % with the fault, against 0.18 % without it.
+     - Model CI run: caught by model_gain, 14.96 % at ss_cold and 2.92 % at ss_hot, against at most 0.181 % without the fault. At ss_hot the transistor gain (2.152 mV/fF) stays inside the gain row, so only the model row sees the fault there. At tt and the fast corners the unboosted gate still lifts the mass to vr and the figure stays at 0.13 % to 0.16 %.
    * - 16
      - A script that ends with `save` writes an empty cell
      - serious
@@ -205,7 +205,7 @@ The bootstrapped gates of tg_switch and excitation_driver hold Vgs at vdd while 
 
 MIM capacitors stand beside the devices in every drawn cell, where the plan allowed them over the transistors, because of the rule capm.10 (case 4 above). The OTA is 81.96 × 149.1 µm and tg_switch 32.45 × 22.0 µm as a result.
 
-The OTA carries a 3 pF MIM load on each output, which the plan did not have, to lower the sampled noise (case 3 above).
+The OTA carries a 3 pF MIM load on each output, which the plan did not have, to lower the sampled noise (case 3 above). Its unity-gain frequency with the plan's 1.8 pF transfer-phase load is therefore 13.9 MHz at ss_hot and 23.3 MHz at ff_cold (model bench, model CI run), below the plan's budget of 25 MHz. No row holds that budget. The transfer still settles within 0.034 % FS at every corner against the 0.1 % limit, and the settle row is the one that judges it.
 
 The sensor bench model carries a ΔC that changes during a run as the charge on a holding capacitor, because a behavioural current from ddt lost charge (doc/failures/sensor-ddt-charge.rst).
 

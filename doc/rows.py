@@ -12,6 +12,10 @@ END = "<!-- end of rows -->"
 
 VIEWS = {
     "model": "model, parameters from the extracted core",
+    "ota_cm": "extracted OTA",
+    "switch_ron": "extracted switch",
+    "cap_values": "extracted array",
+    "phase": "schematic phase generator, extracted loads",
     "ota": "drawn OTA, rest schematic",
     "sc_cmfb": "drawn CMFB, rest schematic",
     "tg_switch": "two drawn switches",

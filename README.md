@@ -21,23 +21,25 @@ In the reset phase (p1) each output is shorted to the opposite input through a b
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit b6b4a46 (`.ci/run`, which ran `signoff run` on every configuration in signoff/). Each is the worst over the corners that the row names. The view column says what was simulated. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are extracted from their layouts (capacitance only) while phase_generator and excitation_driver, which are not drawn, are schematics. signoff reports such a row as "on the schematic", because not every block in it is extracted. Rows marked (project) are the project's own and guard the findings of the design review (doc/design_review.rst). The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
+The datasheet, doc/datasheet.md, is the user's guide to the IP: ports, operating conditions, how to connect the converter, every row with its typical and worst figure, the main curves, how noise is estimated and which view each capacitance comes from.
+
+Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit 78bac56 (`.ci/run`, which ran `signoff run` on every configuration in signoff/, and ended with SIGNOFF PASS for each). Each is the worst over the corners that the row names. The view column says what was simulated. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are extracted from their layouts (capacitance only) while phase_generator and excitation_driver, which are not drawn, are schematics. signoff reports such a row as "on the schematic", because not every block in it is extracted. "Model" means the real-number model with its parameters taken from block runs of the extracted cells at the same corner. Rows marked (project) are the project's own and guard the findings of the design review (doc/design_review.rst). The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 | --- | --- | --- | --- | --- | --- |
 | gain_tt | 2.28 to 2.52 mV/fF | 2.436 mV/fF | tt | extracted core | met |
-| gain | 2.0 to 2.9 mV/fF | 2.211 mV/fF (highest 2.697) | ss_hot (ff_cold) | extracted core | met |
-| inl | at most 0.2 % FS | 0.0329 % FS | ff_cold | extracted core | met |
+| gain | 2.0 to 2.9 mV/fF | 2.697 mV/fF (lowest 2.211) | ff_cold (ss_hot) | extracted core | met |
+| inl | at most 0.2 % FS | 0.0328 % FS | ff_cold | extracted core | met |
 | settle | at most 0.1 % FS | 0.0339 % FS | ff_hot | extracted core | met |
-| noise | at most 0.3 fF | 0.199 fF | ss_cold and ss_hot at 105 °C | extracted core | met |
+| noise | at most 0.3 fF | 0.199 fF | ss_cold at 105 °C | extracted core | met |
 | offset | ±2 fF, mean ± 3σ of 30 samples | −0.399 fF | tt at 105 °C | extracted core with mismatch | met |
 | pm_diff | at least 60° | 88.2° | tt | extracted core | met |
 | pm_cm | at least 50° | 81.8° | ss_cold | extracted core | met |
 | power | at most 1 mW | 0.275 mW | tt | extracted core | met |
 | startup | at most 25 cycles | 11 cycles | ss_cold | extracted core | met |
-| model_gain | at most 1 % | not measured, the model is not written | | model | open |
-| inl_stretch (stretch) | at most 0.05 % FS | 0.0329 % FS | ff_cold | extracted core | met |
-| sndr_model (stretch) | at least 60 dB | not measured, the model is not written | | model | open |
+| model_gain | at most 1 % | 0.181 % | ss_hot | model against the extracted core | met |
+| inl_stretch (stretch) | at most 0.05 % FS | 0.0328 % FS | ff_cold | extracted core | met |
+| sndr_model (stretch) | at least 60 dB | 68.0 dB | ss_hot | model | met |
 | ota: pm_diff | at least 60° | 88.2° | tt | drawn OTA, rest schematic | met |
 | sc_cmfb: pm_cm | at least 50° | 81.5° | ss_cold | drawn CMFB, rest schematic | met |
 | tg_switch: offset | ±2 fF, mean ± 3σ of 30 samples | +0.163 fF | tt at −40 °C | two drawn switches with mismatch | met |
@@ -50,16 +52,18 @@ Every figure below comes from the CI run of 2026-12-23 on a clean clone of commi
 | reference_edge (project) | at most 20 ns | 7.30 ns | ss_hot | extracted core | met |
 | edge_skew (project) | ±5 ns | −2.41 ns | ss_hot | extracted core | met |
 | oxide_stress (project) | at most 20 mV | 19.7 mV | ff_cold | extracted core | met |
-| gap_p1_p2 (project) | 5 ns to 30 ns | 8.60 ns (longest 23.4 ns) | ff_cold | schematic generator, extracted loads | met |
-| gap_p2_p1 (project) | 5 ns to 30 ns | 7.06 ns (longest 23.4 ns) | ff_cold | schematic generator, extracted loads | met |
+| gap_p1_p2 (project) | 5 ns to 30 ns | 8.60 ns | ff_cold | schematic generator, extracted loads | met |
+| gap_p2_p1 (project) | 5 ns to 30 ns | 7.06 ns | ff_cold | schematic generator, extracted loads | met |
 | early_reset (project) | at least 1 ns | 1.95 ns | ff_cold | schematic generator, extracted loads | met |
-| strobe_lead (project) | 2 ns to 6 ns | 2.95 ns (longest 4.85 ns) | ff_hot | schematic generator, extracted loads | met |
+| strobe_lead (project) | 2 ns to 6 ns | 2.95 ns | ff_hot | schematic generator, extracted loads | met |
 | stored_offset (project) | ±0.05 fF | −0.0079 fF | ff_cold | two drawn switches | met |
 | cap_values (project) | at most 1 % | 0.062 % | tt | extracted array | met |
 
-Noise is an estimate from two .noise runs at 105 °C, not a transient noise run, because ngspice's devices are silent in transient. The reset run gives the island charge that the opening reset switches freeze, and the transfer run the output noise at the sampling instant. Both leave out the band below fs/10, which the double sampling removes. The island capacitance is measured at the ports of the extracted array, OTA and switch. doc/noise.rst gives the breakdown and the attempts that brought the figure from 0.263 fF to 0.199 fF. The model row and the stretch row on the model are open, because the real-number model is not written yet. Open items are listed in `signoff/pending`, which CI prints.
+Noise is an estimate from two .noise runs at 105 °C, not a transient noise run, because ngspice's devices are silent in transient. The reset run gives the island charge that the opening reset switches freeze, and the transfer run the output noise at the sampling instant. Both leave out the band below fs/10, which the double sampling removes. The island capacitance is measured at the ports of the extracted array, OTA and switch. doc/noise.rst gives the breakdown and the attempts that brought the figure from 0.263 fF to 0.199 fF.
 
-The crossings of the specification's ranges that no locked corner holds (slow transistors with cap low at 1.62 V, fast transistors at 1.62 V, fast transistors with cap high at 1.98 V, each at −40 °C and 105 °C) were run once outside CI with `make crossings` on the same commit. Every row is met there except gain_tt and cap_values, which are typical-corner rows that the cap corners move by design. doc/crossings.rst has every figure.
+The model row compares the model's full-scale sensitivity with that of the transistor channel run at ΔC = ±200 fF at the same corner. The model reads 0.13 % to 0.18 % high at every corner. Its SNDR (stretch) is that of its Gaussian noise alone, because the model has no distortion term. The planted fault for the model (tests/faults/bootstrap_on_vss.patch, a driver whose bootstrap capacitor returns to vss) is caught by model_gain at 14.96 % (ss_cold) and 2.92 % (ss_hot). At ss_hot the transistor gain stays inside the gain row.
+
+The crossings of the specification's ranges that no locked corner holds (slow transistors with cap low at 1.62 V, fast transistors at 1.62 V, fast transistors with cap high at 1.98 V, each at −40 °C and 105 °C) were run once outside CI with `make crossings` on commit b6b4a46, before the measurements moved into Python. Every row is met there except gain_tt and cap_values, which are typical-corner rows that the cap corners move by design. doc/crossings.rst has every figure.
 
 ## Layout
 
@@ -76,16 +80,19 @@ The sign-off decks do not hold the kit's rule capm.10 (a MIM capacitor must not 
 
 ## Commands
 
-You need ngspice, Magic, netgen, KLayout, Python 3 with pytest, and `signoff`, the project's sign-off tool, which this project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
+You need ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with pytest, numpy and matplotlib, and `signoff`, the project's sign-off tool, which this project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL means that something else failed.
 
 | Command | What it does |
 | --- | --- |
-| `make test` | the pytest tests of the measurement scripts |
+| `make test` | the model's self-checking testbench in Icarus Verilog and the pytest tests of every measurement |
+| `make model-test` | the model's testbench alone |
 | `make layout` | builds the four drawn cells into build/layout |
 | `make capm-check` | the MIM clearance check on each drawn cell |
 | `make channel` | the channel bench at the typical corner |
 | `make crossings` | the block benches and the channel at the crossings, and writes doc/crossings.rst |
-| `signoff run signoff/hosta_charge.toml` | every channel row at every corner on the extracted core |
+| `make datasheet` | runs the benches that the datasheet plots and writes doc/plots/*.png |
+| `make rows SIGNOFF_RUNS=DIR RUN_LABEL=...` | writes the datasheet's table of rows from the folders of a whole sign-off |
+| `signoff run signoff/hosta_charge.toml` | every channel row at every corner on the extracted core, and the model row |
 | `signoff run signoff/CELL.toml` | the sign-off of one drawn cell |
 | `.ci/run` | installs what CI uses, runs the tests, the layouts, the clearance check and every sign-off, and prints the open items |
 
@@ -106,27 +113,28 @@ You need ngspice, Magic, netgen, KLayout, Python 3 with pytest, and `signoff`, t
 
 ## Simulation cost
 
-Every ngspice run uses one thread, at reltol 1e-4 with Gear integration. The CI run above took 604 s on 8 cores. The table gives each step, and the time of each bench from the file times of its run folders, so each figure is the wall time of one-thread runs on a machine that ran about eight at once. The block benches ota_ac and driver have no row and are not run by `signoff run`; `make crossings` runs them.
+Every ngspice run uses one thread, at reltol 1e-4 with Gear integration. The CI run above took 782 s on 8 cores. The table gives each step, and the time of each bench from the file times of its run folders, so each figure is the wall time of one-thread runs on a machine that ran about eight at once. The block benches ota_ac and driver have no row and are not run by `signoff run`; `make crossings` runs them.
 
 | Step or bench | Runs | Time of all runs | Longest run |
 | --- | --- | --- | --- |
-| installs, `make test`, `make layout`, `make capm-check` | | 13 s | |
-| `signoff run signoff/hosta_charge.toml` | | 455 s | |
-| channel (8 cycles) | 5 | 145 s | 30.8 s (ss_cold) |
-| inl (24 cycles) | 5 | 406 s | 89.4 s (ss_cold) |
-| settle | 5 | 208 s | 44.0 s (ss_cold) |
-| offset (5 cycles) | 60 | 1081 s | 20.4 s |
-| startup (40 cycles) | 5 | 649 s | 141.5 s (ss_cold) |
-| stability (.ac) | 5 | 224 s | 55.3 s (ff_cold) |
-| noise (.noise) | 5 | 228 s | 53.9 s (ss_cold) |
-| switch_ron | 2 | 31 s | 15.7 s (ss_cold) |
-| phase | 5 | 32 s | 8.3 s (ff_cold) |
+| installs, `make test`, `make layout`, `make capm-check` | | 18 s | |
+| `signoff run signoff/hosta_charge.toml` | | 624 s | |
+| channel (8 cycles) | 5 | 146 s | 32.0 s (ss_cold) |
+| inl (24 cycles) | 5 | 413 s | 92.2 s (ss_cold) |
+| settle | 5 | 216 s | 46.1 s (ss_cold) |
+| offset (5 cycles) | 60 | 1081 s | 22.3 s |
+| startup (40 cycles) | 5 | 641 s | 141.2 s (ss_cold) |
+| stability (.ac) | 5 | 217 s | 54.3 s (ff_cold) |
+| noise (.noise) | 5 | 271 s | 63.4 s (ss_hot) |
+| model (block runs, noise runs, 8 channel cycles, two model runs) | 5 | 401 s | 87.9 s (ff_cold) |
+| switch_ron | 2 | 35 s | 17.7 s (ss_cold) |
+| phase | 5 | 34 s | 8.6 s (ff_cold) |
 | ota_cm, cap_values | 2 | 1 s | |
-| planted fault reference_in_phase | 1 | 30 s | |
-| `signoff run signoff/ota.toml` (stability) | 5 | 56 s in all, 198 s of runs | 50.0 s |
-| `signoff run signoff/sc_cmfb.toml` (stability) | 5 | 50 s in all, 180 s of runs | 47.4 s |
-| `signoff run signoff/tg_switch.toml` (injection, injection_offset) | 65 | 23 s in all, 118 s of runs | 3.5 s |
-| `signoff run signoff/cap_array.toml` (array) | 60 | 7 s in all, 12 s of runs | 0.4 s |
+| planted faults reference_in_phase (gain_tt) and bootstrap_on_vss (model_gain at five corners) | 6 | 151 s in all | |
+| `signoff run signoff/ota.toml` (stability) | 5 | 63 s in all, 221 s of runs | 56.4 s |
+| `signoff run signoff/sc_cmfb.toml` (stability) | 5 | 46 s in all, 170 s of runs | 43.2 s |
+| `signoff run signoff/tg_switch.toml` (injection, injection_offset) | 65 | 24 s in all, 124 s of runs | 3.6 s |
+| `signoff run signoff/cap_array.toml` (array) | 60 | 7 s in all, 25 s of runs | 0.6 s |
 
 ## Files
 
@@ -136,8 +144,9 @@ Every ngspice run uses one thread, at reltol 1e-4 with Gear integration. The CI 
 | layout/ | one Magic script a drawn cell |
 | checks/ | the MIM clearance check |
 | benches/ | ngspice testbenches, the sensor model and the shared bench surroundings |
-| measure/ | the measurement scripts that the benches call after each run |
+| measure/ | the measurement scripts that the benches and the model bench call, one module a bench |
+| model/ | the real-number model, its testbench, the model bench and the decks of its block runs |
 | tests/ | pytest tests of the measurements, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script that tabulates them |
-| doc/ | the design review table, the noise attempts, the crossings, and a note for each design failure |
+| doc/ | the datasheet with its plots and their script, the design review table, the noise attempts, the crossings, and a note for each design failure |

@@ -63,7 +63,7 @@ When en is low the OTA's bias is removed, the phase generator holds p1, and the 
 | Temperature | −40 °C to 105 °C |
 | Clock | 500 kHz, 50 % duty, through 50 Ω with 1 ns edges in every testbench |
 | vr | 0.9 V through 50 Ω |
-| vcm | 0.9 V through 50 Ω (keep it within 0.85 V to 0.95 V) |
+| vcm | 0.9 V through 50 Ω |
 | ibias | 10 µA into the pin |
 | Sensor | 1 pF ± ΔC on each plate, 1 pF of stator parasitic to vss on each side |
 | Output load | 1 pF on each output, 50 fF on `sample` |
@@ -82,14 +82,77 @@ To average, take the mean of every 16 consecutive samples. The model's SNDR row 
 
 The table lists every row that the sign-off judges: the specification's rows in the configuration hosta_charge, the project's own rows that guard the design review's findings, and the row of each drawn cell in its own configuration. "Typical" is the figure at tt, "worst" the figure nearest its limit over the corners that the row names. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are simulated from their layouts with extracted capacitance, while phase_generator and excitation_driver, which are not drawn, are schematics. signoff labels such a row "on the schematic" because not every block in it is extracted. A row with a temperature in "worst at" was run at that temperature at the named corner. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
 
-<!-- rows: written by doc/rows.py -->
+<!-- rows: written by doc/rows.py from the CI run of 2026-12-23 on a clean clone of commit 78bac56 -->
+| Configuration | Row | Limit | Typical | Worst | Worst at | View | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hosta_charge | gain_tt | 2.28 to 2.52 mV/fF | 2.436 | 2.436 mV/fF | tt | extracted core | met |
+| hosta_charge | gain | 2 to 2.9 mV/fF | 2.436 | 2.697 mV/fF | ff_cold | extracted core | met |
+| hosta_charge | inl | at most 0.2 % FS | 0.01069 | 0.03281 % FS | ff_cold | extracted core | met |
+| hosta_charge | settle | at most 0.1 % FS | 0.006884 | 0.03391 % FS | ff_hot | extracted core | met |
+| hosta_charge | noise | at most 0.3 fF | 0.1939 | 0.1994 fF | ss_cold temp=105 | extracted core | met |
+| hosta_charge | offset | -2 to 2 fF | -0.3905 | -0.399 fF | tt temp=105, 3sigma of 30 samples | extracted core | met |
+| hosta_charge | pm_diff | at least 60 deg | 88.19 | 88.19 deg | tt | extracted core | met |
+| hosta_charge | pm_cm | at least 50 deg | 90.04 | 81.83 deg | ss_cold | extracted core | met |
+| hosta_charge | power | at most 1 mW | 0.2754 | 0.2754 mW | tt | extracted core | met |
+| hosta_charge | startup | at most 25 cycles | 10 | 11 cycles | ss_cold | extracted core | met |
+| hosta_charge | model_gain | at most 1 % | 0.1658 | 0.1808 % | ss_hot | model, parameters from the extracted core | met |
+| hosta_charge | inl_stretch | at most 0.05 % FS (stretch) | 0.01069 | 0.03281 % FS | ff_cold | extracted core | met |
+| hosta_charge | sndr_model | at least 60 dB (stretch) | 69.36 | 68.04 dB | ss_hot | model, parameters from the extracted core | met |
+| hosta_charge | pm_reset | at least 45 deg | 82.24 | 82.04 deg | ss_cold | extracted core | met |
+| hosta_charge | input_range | at least 0.8 | not run at tt | 0.9728  | ss_cold | extracted OTA | met |
+| hosta_charge | switch_ron | at most 500 ohm | not run at tt | 257.4 ohm | ss_cold | extracted switch | met |
+| hosta_charge | drive_settle | at most 90 uV | 2.874 | 16.49 uV | ss_hot | extracted core | met |
+| hosta_charge | mass_edge | at most 20 ns | 3.524 | 5.834 ns | ss_hot | extracted core | met |
+| hosta_charge | reference_edge | at most 20 ns | 4.241 | 7.301 ns | ss_hot | extracted core | met |
+| hosta_charge | edge_skew | -5 to 5 ns | -1.311 | -2.414 ns | ss_hot | extracted core | met |
+| hosta_charge | oxide_stress | at most 20 mV | 12.84 | 19.66 mV | ff_cold | extracted core | met |
+| hosta_charge | gap_p1_p2 | 5 to 30 ns | 14.16 | 8.596 ns | ff_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | gap_p2_p1 | 5 to 30 ns | 12.64 | 7.055 ns | ff_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | early_reset | at least 1 ns | 3.341 | 1.951 ns | ff_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | strobe_lead | 2 to 6 ns | 3.455 | 2.945 ns | ff_hot | schematic phase generator, extracted loads | met |
+| hosta_charge | cap_values | at most 1 % | 0.06161 | 0.06161 % | tt | extracted array | met |
+| ota | pm_diff | at least 60 deg | 88.16 | 88.16 deg | tt | drawn OTA, rest schematic | met |
+| sc_cmfb | pm_cm | at least 50 deg | 90.02 | 81.52 deg | ss_cold | drawn CMFB, rest schematic | met |
+| tg_switch | offset | -2 to 2 fF | -0.1457 | 0.1631 fF | tt temp=-40, 3sigma of 30 samples | two drawn switches | met |
+| tg_switch | stored_offset | -0.05 to 0.05 fF | -0.007265 | -0.00786 fF | ff_cold | two drawn switches | met |
+| cap_array | offset | -2 to 2 fF | -0.4074 | -0.4074 fF | tt temp=-40, 3sigma of 30 samples | drawn array | met |
+
+Figures from the CI run of 2026-12-23 on a clean clone of commit 78bac56.
 <!-- end of rows -->
 
 ## Main curves
 
-The plots are made by doc/plots/make_plots.py, which `make datasheet` runs. It runs each bench it plots through signoff at the corners named below, on the extracted core.
+The plots are made by doc/plots/make_plots.py, which `make datasheet` runs. It runs each bench it plots through signoff at the corners named below, on the extracted core. The plots here come from `make datasheet` on the sources of commit 78bac56, the commit of the CI run in the table above.
 
-PLOTS
+### Transfer curve and INL
+
+![Transfer curve and INL](plots/transfer_inl.png)
+
+The differential output against ΔC over the 11-point sweep of the inl bench, at tt and at ff_cold, where the INL is largest (cap low gives the largest swing and the lowest β). The right panel shows the deviation from the endpoint line as a share of the output at ΔC = +200 fF.
+
+### Settling of a full-scale step
+
+![Settling of a full-scale step](plots/settling.png)
+
+The settle bench at tt steps ΔC from 0 to +200 fF, back to 0 and to −200 fF, and compares each end-of-p2 sample after a step with the sample of a following cycle whose p1 and p2 are each held for 20 µs. The plot shows the step to +200 fF. The right panel shows the last 900 ns of phase 2 against the ±0.1 % FS band.
+
+### Noise breakdown
+
+![Noise breakdown](plots/noise.png)
+
+The two terms of the noise estimate at ss_hot and 105 °C (see below), referred to ΔC, and their root-sum-square against the 0.3 fF limit.
+
+### Loop gains
+
+![Loop gains](plots/loop_gain.png)
+
+The loop gain of the differential loop and the common-mode loop in the transfer phase, and of the differential loop in the reset phase through the virtual-ground switch, from the stability bench at tt. Each crossover is marked with its phase margin.
+
+### Model spectrum
+
+![Model output spectrum](plots/model_spectrum.png)
+
+The output of the real-number model at tt for a 180 fF sine at 999.45 Hz, averaged over 16 samples to 31.25 kS/s, on a coherent record of 4096 averages. The noise floor is the model's Gaussian noise of one sample, set from the noise estimate at the corner of the run, and the model has no distortion term, so the SNDR is the model's noise alone.
 
 ## How noise is estimated
 
@@ -103,7 +166,7 @@ The feedback and reference capacitors are judged on the extracted array. Magic's
 | --- | --- | --- |
 | C2P, C2N | 750 fF at tt within 1 % (cap_values row) | extracted array |
 | CrefP, CrefN | 1 pF at tt within 1 % (cap_values row) | extracted array |
-| C2 as the model uses it | C2 less the 6.7 fF that the far C2 plate couples onto each virtual ground, from an .ac run | extracted array, at the corner of the run |
+| C2 as the model uses it | C2 less the coupling of the far C2 plate onto each virtual ground, from an .ac run with the two plates in antiphase (737.1 fF at tt, against 750.5 fF for C2P in the cap_values bench) | extracted array, at the corner of the run |
 | Cref, plate, input node totals in the model | from an .ac run of the array, the OTA, an open switch and the sensor model | extracted cells, at the corner of the run |
 | OTA output loads | 3 pF MIM on each output | extracted OTA |
 | Sensor plates and stator parasitics | 1 pF each | testbench sensor model |
@@ -123,7 +186,19 @@ model/charge_amplifier.sv is a real-number SystemVerilog model of the channel. I
 | outp, outn | real | outputs in V, valid at the falling edge of `sample` |
 | sample | logic | high in the transfer phase, falls with clk rising |
 
-The parameters (VR_V, C2_FF, A_DC, BETA, GBW_HZ, T2_NS, DVICM_V, VINJ_V, NOISE_V, SEED) are set by the model bench at each corner from block runs of the extracted cells: C2 and Cref from an .ac run of the array, the input node's capacitances and so Δvicm and β from an .ac run of the array, the OTA, an open switch and the sensor model, A as the OTA's large-signal gain over the full-scale swing and GBW from its open-loop .ac run with a 1.8 pF load, Vinj from the island charges that two switches leave across p1e, and the noise from the noise estimate above. T2 is the shortest transfer time that the gap and strobe rows allow (964 ns). The bench then runs the model in Icarus Verilog and the transistor channel at ΔC = ±200 fF at the same corner, and prints gain_err_pct, the model's sensitivity against the transistors', and sndr_db for a 180 fF sine near 1 kHz (131 cycles in a coherent record of 4096 averages of 16 samples). Every figure that the model bench prints comes from the model, except transistor_sens_mv_ff, which is its reference.
+The parameters (VR_V, C2_FF, A_DC, BETA, GBW_HZ, T2_NS, DVICM_V, VINJ_V, NOISE_V, SEED) are set by the model bench at each corner from block runs of the extracted cells: C2 and Cref from an .ac run of the array, the input node's capacitances and so Δvicm and β from an .ac run of the array, the OTA, an open switch and the sensor model, A as the OTA's large-signal gain over the full-scale swing and GBW from its open-loop .ac run with a 1.8 pF load, Vinj from the island charges that two switches leave across p1e, and the noise from the noise estimate above. T2 is the shortest transfer time that the gap and strobe rows allow (964 ns). The bench then runs the model in Icarus Verilog and the transistor channel at ΔC = ±200 fF at the same corner, and prints gain_err_pct, the model's sensitivity against the transistors', and sndr_db for a 180 fF sine near 1 kHz (131 cycles in a coherent record of 4096 averages of 16 samples). The bench prints every parameter under its own name (c2_ff, cref_ff, dvicm_mv, beta, a_dc_db, gbw_mhz, vinj_uv, noise_ff and the capacitances behind them), then the model's sensitivity (model_sens_mv_ff), gain_err_pct and sndr_db. transistor_sens_mv_ff is the transistor channel's sensitivity, the reference that gain_err_pct compares with.
+
+The parameters and results of the model bench in the CI run of commit 78bac56:
+
+| Corner | C2 (fF) | Cref (fF) | Δvicm (mV) | β | A at full scale (dB) | GBW (MHz) | Noise (fF) | Model (mV/fF) | Transistors (mV/fF) | gain_err_pct | sndr_db |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 737.1 | 999.6 | +0.1 | 0.175 | 77.8 | 18.2 | 0.171 | 2.4400 | 2.4360 | 0.166 | 69.4 |
+| ss_cold | 838.1 | 1134.3 | −28.9 | 0.188 | 78.1 | 18.4 | 0.156 | 2.2152 | 2.2112 | 0.179 | 70.2 |
+| ss_hot | 838.1 | 1134.3 | −28.9 | 0.189 | 75.3 | 13.9 | 0.199 | 2.2147 | 2.2107 | 0.181 | 68.0 |
+| ff_cold | 643.7 | 875.1 | +30.2 | 0.161 | 78.3 | 23.3 | 0.146 | 2.7004 | 2.6969 | 0.132 | 70.7 |
+| ff_hot | 643.7 | 875.1 | +30.2 | 0.162 | 76.1 | 17.6 | 0.189 | 2.6997 | 2.6959 | 0.140 | 68.5 |
+
+The pedestal Vinj is at most 1.1 pV at every corner, because the two switches are alike at a corner without mismatch. The noise is taken at the corner's own temperature, so it is lower than the noise row's figure at 105 °C at the cold corners. The model reads 0.13 % to 0.18 % high at every corner.
 
 model/charge_amplifier_tb.sv is a self-checking testbench: it checks the full-scale output and its sign at ±200 fF, zero output at ΔC = 0 without noise, and that no output is unknown after en rises. `make model-test` runs it, and `make test` runs it with the pytest tests.
 
@@ -131,7 +206,14 @@ model/charge_amplifier_tb.sv is a self-checking testbench: it checks the full-sc
 
 The four core cells are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/, and `make layout` builds them. Each has zero DRC errors in Magic and KLayout, an LVS match in netgen and a capacitance extraction that every channel row simulates.
 
-LAYOUT
+| Cell | Size | Plot |
+| --- | --- | --- |
+| ota | 81.96 × 149.1 µm | ![ota](plots/layout_ota.png) |
+| sc_cmfb | 32.70 × 29.13 µm | ![sc_cmfb](plots/layout_sc_cmfb.png) |
+| tg_switch | 32.45 × 22.0 µm | ![tg_switch](plots/layout_tg_switch.png) |
+| cap_array | 113.5 × 69.1 µm | ![cap_array](plots/layout_cap_array.png) |
+
+The OTA's input units stand in two rows in common-centroid order with end dummies, and its two 3 pF load capacitors sit side by side above the devices. The array's 4 × 7 core is a common centroid inside a ring of dummy units, with vgp and vgn routed in lanes of equal length. Every MIM capacitor stands beside the devices, never above them.
 
 ## Known limits
 
