@@ -3,7 +3,7 @@ Crossings
 
 .. This file is written by crossings/table.py from the run folder of make crossings.
 
-These figures come from `make crossings` of 2026-12-23 on commit b6b4a46, which runs `signoff sim crossings/crossings.toml` on the block benches and the channel bench at the crossings of the specification's ranges that no locked corner holds. Drawn cells are simulated extracted, as in signoff/hosta_charge.toml.
+These figures come from `make crossings` of 2026-12-23 on commit 06884cb, which runs `signoff sim crossings/crossings.toml` on the block benches and the channel bench at the crossings of the specification's ranges that no locked corner holds. Drawn cells are simulated extracted, as in signoff/hosta_charge.toml.
 
 .. list-table::
    :header-rows: 1
@@ -40,15 +40,15 @@ The table below is signoff's own table of the rows at these crossings. gain_tt a
    | Differential phase margin in the reset phase, through the virtual-ground switch | at least 45 | 80.925 | deg | ss_caplow_cold | 80.925 | 83.443 | met on the schematic |
    | Lowest input-pair gm over an input common mode of 0.82 V to 1.0 V, against gm at 0.90 V | at least 0.8 | 0.97279 |  | ss_caplow_cold | 0.97279 | 0.98345 | met |
    | Bootstrapped switch on-resistance over nodes of 0.55 V to 1.25 V | at most 500 | 366.08 | ohm | ss_caplow_hot | 145.46 | 366.08 | met |
-   | Mass and reference drive error 200 ns after p1 falls, 0.01 % of vr | at most 90 | 6.6899 | uV | ff_caphigh_hot | 1.5334 | 6.6899 | met on the schematic |
+   | Mass and reference drive error 200 ns after p1 falls, 0.01 % of vr | at most 90 | 6.71 | uV | ff_caphigh_hot | 1.5397 | 6.71 | met on the schematic |
    | Mass rise, 10 % to 90 % | at most 20 | 5.5645 | ns | ss_caplow_hot | 2.471 | 5.5645 | met on the schematic |
    | Reference fall, 10 % to 90 % | at most 20 | 6.5462 | ns | ss_caplow_hot | 2.8274 | 6.5462 | met on the schematic |
-   | Mass rise against reference fall at 50 % | at least -5, at most 5 | -1.37 | ns | ss_caplow_cold | -1.37 | -1.03 | met on the schematic |
-   | Largest gate-oxide voltage of the six switches and two drivers in the channel, less vdd, over the last cycle | at most 20 | 18.04 | mV | ff_low_cold | 9.84 | 18.04 | met on the schematic |
-   | Non-overlap gap from p1 falling to p2 rising | at least 5, at most 30 | 8.613 | ns | ff_caphigh_cold | 8.613 | 23.401 | met on the schematic |
-   | Non-overlap gap from p2 falling to p1e rising | at least 5, at most 30 | 8.789 | ns | ff_caphigh_cold | 8.789 | 18.792 | met on the schematic |
-   | p1e falls before p1 | at least 1 | 2.431 | ns | ff_caphigh_cold | 2.431 | 5.357 | met on the schematic |
-   | Sample strobe falls before p2 falls | at least 2, at most 6 | 2.917 | ns | ff_caphigh_hot | 2.917 | 4.878 | met on the schematic |
+   | Mass rise against reference fall at 50 % | at least -5, at most 5 | -1.3705 | ns | ss_caplow_cold | -1.3705 | -1.0351 | met on the schematic |
+   | Largest gate-oxide voltage of the six switches and two drivers in the channel, less vdd, over the last cycle | at most 20 | 18.042 | mV | ff_low_cold | 9.8397 | 18.042 | met on the schematic |
+   | Non-overlap gap from p1 falling to p2 rising | at least 5, at most 30 | 8.6121 | ns | ff_caphigh_cold | 8.6121 | 23.401 | met on the schematic |
+   | Non-overlap gap from p2 falling to p1e rising | at least 5, at most 30 | 8.789 | ns | ff_caphigh_cold | 8.789 | 18.793 | met on the schematic |
+   | p1e falls before p1 | at least 1 | 2.4318 | ns | ff_caphigh_cold | 2.4318 | 5.3566 | met on the schematic |
+   | Sample strobe falls before p2 falls | at least 2, at most 6 | 2.917 | ns | ff_caphigh_hot | 2.917 | 4.8777 | met on the schematic |
    | C2 and Cref against 750 fF and 1 pF | at most 1 | 13.534 | % | ff_caphigh_cold | 12.493 | 13.534 | missed |
 
 Block figures
@@ -173,19 +173,19 @@ switch_ron
      - 145.5
      - 224.3
    * - on_ns
-     - 2.119
-     - 1.82
-     - 1.343
-     - 1.245
-     - 0.8964
-     - 0.8531
+     - 2.058
+     - 1.776
+     - 1.329
+     - 1.227
+     - 0.8293
+     - 0.8448
    * - off_ns
-     - 0.4785
-     - 0.5269
-     - 0.3845
-     - 0.4348
-     - 0.2948
-     - 0.3337
+     - 0.4725
+     - 0.5182
+     - 0.3837
+     - 0.4205
+     - 0.2836
+     - 0.3189
    * - oxide_max_v
      - 1.626
      - 1.625
@@ -215,33 +215,33 @@ driver
      - ff_caphigh_cold
      - ff_caphigh_hot
    * - rise_ns
-     - 3.9
-     - 5.118
-     - 3.006
-     - 3.897
-     - 2.467
-     - 3.307
+     - 3.904
+     - 5.077
+     - 2.976
+     - 3.827
+     - 2.41
+     - 3.281
    * - fall_ns
-     - 4.8
-     - 6.418
-     - 3.675
-     - 4.842
-     - 3.482
-     - 4.707
+     - 4.734
+     - 6.4
+     - 3.662
+     - 4.812
+     - 3.429
+     - 4.7
    * - skew_ns
-     - -0.6
-     - -0.7
-     - -0.5
-     - -0.6
-     - -0.5
-     - -0.6
+     - -0.5809
+     - -0.6673
+     - -0.4746
+     - -0.5677
+     - -0.5239
+     - -0.6084
    * - settle_ns
-     - 17.06
-     - 23.52
-     - 12.89
-     - 17.54
-     - 12.67
-     - 17.93
+     - 17.15
+     - 23.55
+     - 12.91
+     - 17.57
+     - 12.7
+     - 17.97
    * - oxide_max_v
      - 1.652
      - 1.633
@@ -268,7 +268,7 @@ phase
      - 23.4
      - 11.67
      - 17.42
-     - 8.613
+     - 8.612
      - 15.81
    * - gap21_ns
      - 18.79
@@ -281,8 +281,8 @@ phase
      - 5.357
      - 4.433
      - 3.651
-     - 3.053
-     - 2.431
+     - 3.052
+     - 2.432
      - 2.566
    * - strobe_lead_ns
      - 4.878
@@ -292,12 +292,12 @@ phase
      - 2.935
      - 2.917
    * - idd_ua
-     - 1.269
-     - 1.466
-     - 1.313
-     - 3.439
-     - 1.952
-     - 6.405
+     - 1.264
+     - 1.457
+     - 1.305
+     - 3.428
+     - 1.944
+     - 6.4
 
 cap_values
 ~~~~~~~~~~
@@ -419,18 +419,18 @@ channel
      - 4.191
    * - edge_skew_ns
      - -1.37
-     - -1.32
-     - -1.12
-     - -1.03
-     - -1.26
-     - -1.29
+     - -1.321
+     - -1.123
+     - -1.035
+     - -1.258
+     - -1.292
    * - drive_err_uv
-     - 3.5
-     - 5.229
-     - 1.533
-     - 4.11
-     - 1.895
-     - 6.69
+     - 3.553
+     - 5.227
+     - 1.54
+     - 4.08
+     - 1.897
+     - 6.71
    * - vicm_excursion_mv
      - 93.82
      - 73.37

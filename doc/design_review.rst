@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day and commit (doc/crossings.rst). "Model CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit 78bac56, the first with the real-number model and with every bench measured in Python, whose channel rows are given in the datasheet (doc/datasheet.md).
+This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day, on commit b6b4a46 and again on commit 06884cb after every measurement moved into Python. The figures quoted here are the same in both runs to the interpolation step, and doc/crossings.rst holds the second. "Model CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit 78bac56, the first with the real-number model and with every bench measured in Python, whose channel rows are given in the datasheet (doc/datasheet.md).
 
 Findings of the first review
 ----------------------------

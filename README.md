@@ -63,7 +63,7 @@ Noise is an estimate from two .noise runs at 105 °C, not a transient noise run,
 
 The model row compares the model's full-scale sensitivity with that of the transistor channel run at ΔC = ±200 fF at the same corner. The model reads 0.13 % to 0.18 % high at every corner. Its SNDR (stretch) is that of its Gaussian noise alone, because the model has no distortion term. The planted fault for the model (tests/faults/bootstrap_on_vss.patch, a driver whose bootstrap capacitor returns to vss) is caught by model_gain at 14.96 % (ss_cold) and 2.92 % (ss_hot). At ss_hot the transistor gain stays inside the gain row.
 
-The crossings of the specification's ranges that no locked corner holds (slow transistors with cap low at 1.62 V, fast transistors at 1.62 V, fast transistors with cap high at 1.98 V, each at −40 °C and 105 °C) were run once outside CI with `make crossings` on commit b6b4a46, before the measurements moved into Python. Every row is met there except gain_tt and cap_values, which are typical-corner rows that the cap corners move by design. doc/crossings.rst has every figure.
+The crossings of the specification's ranges that no locked corner holds (slow transistors with cap low at 1.62 V, fast transistors at 1.62 V, fast transistors with cap high at 1.98 V, each at −40 °C and 105 °C) were run outside CI with `make crossings` on commit b6b4a46 and again on commit 06884cb, after the measurements moved into Python. Every row is met there except gain_tt and cap_values, which are typical-corner rows that the cap corners move by design. doc/crossings.rst has every figure of the second run. The model bench was not run at the crossings.
 
 ## Layout
 
