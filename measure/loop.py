@@ -1,9 +1,9 @@
 """Loop gain and phase margin from a double injection."""
 
-import cmath
 import math
 import os
 
+from measure import trace
 from measure.table import main_guard, read_table, report, run_folder
 
 COLUMNS = ["frequency", "va_re", "va_im", "vb_re", "vb_im",
@@ -26,16 +26,7 @@ def loop_gain(va, vb, forward_current, return_current):
 
 def unwrapped_phase_deg(gains):
     """Phase of each gain in degrees, unwrapped from the first."""
-    phases = []
-    for gain in gains:
-        phase = math.degrees(cmath.phase(gain))
-        if phases:
-            while phase - phases[-1] > 180:
-                phase -= 360
-            while phase - phases[-1] < -180:
-                phase += 360
-        phases.append(phase)
-    return phases
+    return [math.degrees(phase) for phase in trace.unwrapped_phase(gains)]
 
 
 def phase_margins(freqs, gains):

@@ -81,11 +81,6 @@ def unity_gain_hz(frequency, gain):
     raise ValueError("the gain never falls through 1 in the sweep")
 
 
-def island_charge_c(time, current, start, stop):
-    """Charge carried by a current over [start, stop], in coulombs."""
-    return wave.average(time, current, start, stop) * (stop - start)
-
-
 def pedestal_v(charge_p, charge_n, feedback_ff):
     """Differential output step from the charges that the reset switches leave on the islands.
 

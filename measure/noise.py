@@ -5,6 +5,7 @@ import os
 import sys
 
 from measure.table import TableError, main_guard, report, run_folder
+from measure.trace import capacitance
 from measure.wave import read_wrdata
 
 BOLTZMANN = 1.380649e-23
@@ -28,13 +29,6 @@ SHARES = ["share_c2", "share_plate", "share_ref"]
 OTA_DRIVE = 0.5
 
 
-def capacitance(current, frequency, drive=1.0):
-    """Capacitance that takes a given complex current at a given drive and frequency."""
-    if frequency <= 0 or drive <= 0:
-        raise ValueError("frequency and drive must be positive")
-    return abs(current.imag) / (drive * 2 * math.pi * frequency)
-
-
 def island(p_side, n_side, frequency):
     """Feedback, reference and island capacitances, in F, from the two probe runs.
 
@@ -43,16 +37,16 @@ def island(p_side, n_side, frequency):
     move in antiphase, so the coupling between them counts twice: once in the
     driven node's own current and once in the held node's.
     """
-    amplifier = capacitance(p_side["i(vota_inp)"], frequency, OTA_DRIVE)
-    switch = capacitance(p_side["i(vsw_b)"], frequency)
-    parts = [capacitance(p_side["i(vcap_vgp)"], frequency),
-             capacitance(p_side["i(vcap_vgn)"], frequency),
+    amplifier = capacitance(frequency, p_side["i(vota_inp)"], OTA_DRIVE)
+    switch = capacitance(frequency, p_side["i(vsw_b)"])
+    parts = [capacitance(frequency, p_side["i(vcap_vgp)"]),
+             capacitance(frequency, p_side["i(vcap_vgn)"]),
              amplifier, switch, PLATE, STATOR, WIRE]
     return {
-        "feedback": 0.5 * (capacitance(p_side["i(vcap_c2p)"], frequency)
-                           + capacitance(n_side["i(vcap_c2n)"], frequency)),
-        "reference": 0.5 * (capacitance(p_side["i(vcap_ref)"], frequency)
-                            + capacitance(n_side["i(vcap_ref)"], frequency)),
+        "feedback": 0.5 * (capacitance(frequency, p_side["i(vcap_c2p)"])
+                           + capacitance(frequency, n_side["i(vcap_c2n)"])),
+        "reference": 0.5 * (capacitance(frequency, p_side["i(vcap_ref)"])
+                            + capacitance(frequency, n_side["i(vcap_ref)"])),
         "island": sum(parts),
         "amplifier": amplifier,
         "switch": switch,

@@ -6,14 +6,9 @@ import math
 from measure import wave
 
 
-def _check(time, values):
-    if len(time) != len(values) or len(time) < 2:
-        raise ValueError("a waveform needs at least two points, one value a time")
-
-
 def integral(time, values):
     """Running trapezoid integral from the first point, as ngspice's integ gives it."""
-    _check(time, values)
+    wave.check_waveform(time, values)
     total = [0.0]
     for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):
         total.append(total[-1] + (t1 - t0) * (v0 + v1) / 2)
@@ -22,9 +17,7 @@ def integral(time, values):
 
 def area(time, values, start, stop):
     """Trapezoid integral over [start, stop], with both ends interpolated."""
-    inside_time, inside_values = wave.window(time, values, start, stop)
-    return sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in
-               zip(inside_time, inside_time[1:], inside_values, inside_values[1:]))
+    return wave.average(time, values, start, stop) * (stop - start)
 
 
 def first_crossing(scale, values, level, after=-math.inf):
@@ -54,13 +47,13 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
-def capacitance(frequency, current):
-    """Capacitance that draws a given ac current from a 1 V source."""
-    if frequency <= 0:
-        raise ValueError(f"frequency {frequency:g} must be positive")
+def capacitance(frequency, current, drive=1.0):
+    """Capacitance that draws a given ac current from a source of the given drive."""
+    if frequency <= 0 or drive <= 0:
+        raise ValueError(f"frequency {frequency:g} and drive {drive:g} must be positive")
     if not isinstance(current, complex):
         raise ValueError("an ac current must be complex")
-    return abs(current.imag) / (2 * math.pi * frequency)
+    return abs(current.imag) / (drive * 2 * math.pi * frequency)
 
 
 def settling_time(time, values, final, band, start, stop):
@@ -98,7 +91,7 @@ def largest_difference(time, nodes, pairs, start):
     for first, second in pairs:
         a = zero if first is None else nodes[first]
         b = zero if second is None else nodes[second]
-        _check(time, a)
-        _check(time, b)
+        wave.check_waveform(time, a)
+        wave.check_waveform(time, b)
         largest = [max(m, abs(x - y)) for m, x, y in zip(largest, a, b)]
     return wave.peak(time, largest, start, time[-1])[1]

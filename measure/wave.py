@@ -50,7 +50,8 @@ def read_wrdata(path, names):
     return {name: columns[name] for name in names}
 
 
-def _check(time, values):
+def check_waveform(time, values):
+    """Refuse a waveform shorter than two points, of unequal lengths or with time falling."""
     if len(time) != len(values) or len(time) < 2:
         raise ValueError("a waveform needs at least two points, one value a time")
     if any(b < a for a, b in zip(time, time[1:])):
@@ -59,7 +60,7 @@ def _check(time, values):
 
 def crossings(time, values, level, edge):
     """Times at which values cross level going up ('rise') or down ('fall'), interpolated."""
-    _check(time, values)
+    check_waveform(time, values)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, not {edge}")
     found = []
@@ -84,7 +85,7 @@ def crossing(time, values, level, edge, after=0.0, count=1):
 
 def value_at(time, values, when):
     """Value at a time, interpolated; a time outside the record is an error."""
-    _check(time, values)
+    check_waveform(time, values)
     if not time[0] <= when <= time[-1]:
         raise ValueError(f"time {when:g} lies outside the record")
     for k in range(len(time) - 1):
@@ -98,7 +99,7 @@ def value_at(time, values, when):
 
 def window(time, values, start, stop):
     """The points inside [start, stop], with both ends interpolated."""
-    _check(time, values)
+    check_waveform(time, values)
     if not start < stop:
         raise ValueError("the window must have a length")
     inside_time = [start]

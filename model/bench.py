@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 
-from measure import model, noise, wave
+from measure import injection, model, noise, wave
 from measure.channel import sensitivity_mv_ff
 from measure.table import TableError, read_table
 
@@ -143,15 +143,18 @@ def pedestal(folder, vdd, feedback_ff):
     """Differential pedestal from the island charges across the second fall of p1e."""
     data = wave.read_wrdata(os.path.join(folder, "pedestal_wave.txt"),
                             ["time", "v(p1e)", "i(vsense_p)", "i(vsense_n)"])
-    edge = wave.crossing(data["time"], data["v(p1e)"], vdd / 2, "fall", count=2)
-    charge_p = model.island_charge_c(data["time"], data["i(vsense_p)"], edge - 20e-9, edge + 60e-9)
-    charge_n = model.island_charge_c(data["time"], data["i(vsense_n)"], edge - 20e-9, edge + 60e-9)
+    edge = injection.reset_edge(data["time"], data["v(p1e)"], vdd)
+    charge_p = injection.island_charge(data["time"], data["i(vsense_p)"], edge)
+    charge_n = injection.island_charge(data["time"], data["i(vsense_n)"], edge)
     return model.pedestal_v(charge_p, charge_n, feedback_ff)
 
 
 def noise_estimate(folder):
     """Input-referred noise per sample, fF of dC, from the noise run."""
-    return math.hypot(*noise.breakdown(folder).values())
+    run = noise.read_run(folder)
+    total, _, _ = noise.noise_ff(run["reset_vrms"], run["island"], run["feedback"],
+                                 run["transfer_vrms"], run["sensitivity"])
+    return total
 
 
 def transistor_gain(folder, vdd):

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from measure import channel, inl, loop, noise, offset, settle, startup, strobe
+from measure import channel, inl, loop, noise, offset, settle, startup, strobe, trace
 from measure.table import TableError, main_guard
 
 US = 1e-6
@@ -573,12 +573,14 @@ OMEGA = 2 * math.pi * 1e6
 
 
 def test_capacitance_from_the_probe_current():
-    assert noise.capacitance(complex(1e-9, OMEGA * 750e-15), 1e6) == pytest.approx(750e-15)
-    assert noise.capacitance(complex(0, -OMEGA * 750e-15), 1e6) == pytest.approx(750e-15)
+    assert trace.capacitance(1e6, complex(1e-9, OMEGA * 750e-15)) == pytest.approx(750e-15)
+    assert trace.capacitance(1e6, complex(0, -OMEGA * 750e-15)) == pytest.approx(750e-15)
     # half the drive takes half the current for the same capacitance
-    assert noise.capacitance(complex(0, 0.5 * OMEGA * 400e-15), 1e6, drive=0.5) == pytest.approx(400e-15)
+    assert trace.capacitance(1e6, complex(0, 0.5 * OMEGA * 400e-15), drive=0.5) == pytest.approx(400e-15)
     with pytest.raises(ValueError):
-        noise.capacitance(1j, 0.0)
+        trace.capacitance(0.0, 1j)
+    with pytest.raises(ValueError):
+        trace.capacitance(1e6, 1j, drive=0.0)
 
 
 def probe_currents(c2p=750e-15, c2n=740e-15, refp=1000e-15, refn=998e-15, array=2800e-15,

@@ -88,12 +88,6 @@ def test_unity_gain_missing_fails():
 
 # pedestal
 
-def test_island_charge_of_a_pulse():
-    time = [0, 1e-9, 2e-9, 3e-9, 4e-9]
-    current = [0, 1e-3, 1e-3, 0, 0]
-    assert model.island_charge_c(time, current, 0, 4e-9) == pytest.approx(2e-12)
-
-
 def test_pedestal_sign_follows_the_p_island():
     assert model.pedestal_v(1e-15, 0, 750) == pytest.approx(1e-15 / 750e-15)
     assert model.pedestal_v(0, 1e-15, 750) == pytest.approx(-1e-15 / 750e-15)

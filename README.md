@@ -23,7 +23,7 @@ In the reset phase (p1) each output is shorted to the opposite input through a b
 
 The datasheet, doc/datasheet.md, is the user's guide to the IP: ports, operating conditions, how to connect the converter, every row with its typical and worst figure, the main curves, how noise is estimated and which view each capacitance comes from.
 
-Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit 78bac56 (`.ci/run`, which ran `signoff run` on every configuration in signoff/, and ended with SIGNOFF PASS for each). Each is the worst over the corners that the row names. The view column says what was simulated. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are extracted from their layouts (capacitance only) while phase_generator and excitation_driver, which are not drawn, are schematics. signoff reports such a row as "on the schematic", because not every block in it is extracted. "Model" means the real-number model with its parameters taken from block runs of the extracted cells at the same corner. Rows marked (project) are the project's own and guard the findings of the design review (doc/design_review.rst). The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
+Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit 78bac56 (`.ci/run`, which ran `signoff run` on every configuration in signoff/, and ended with SIGNOFF PASS for each). The CI run of commit 0ab0e89, which changed only documents, gave the same values.csv for every configuration. Each is the worst over the corners that the row names. The view column says what was simulated. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are extracted from their layouts (capacitance only) while phase_generator and excitation_driver, which are not drawn, are schematics. signoff reports such a row as "on the schematic", because not every block in it is extracted. "Model" means the real-number model with its parameters taken from block runs of the extracted cells at the same corner. Rows marked (project) are the project's own and guard the findings of the design review (doc/design_review.rst). The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 | --- | --- | --- | --- | --- | --- |
