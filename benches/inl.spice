@@ -3,24 +3,37 @@ hosta-charge channel: INL over an 11-point dC sweep
 .include mems_sensor.spice
 .include fixture.spice
 
+* rate, bias and range
+.param period=2u ibias=10u range=0
+.param dc_full={range * 200 + 200}
+
 * supplies and references
 vsupply vdd 0 {vdd}
 vvr vr_src 0 {vr}
 vvcm vcm_src 0 0.9
 ven en_src 0 {vdd}
-vclk clk_src 0 pulse({vdd} 0 1u 1n 1n 999n 2u)
+vrange range_src 0 {range * vdd}
+vclk clk_src 0 pulse({vdd} 0 {period / 2} 1n 1n {period / 2 - 1n} {period})
 
-* dC from -200 fF to +200 fF in 40 fF steps, each step 100 ns into a p1.
-* The first point is held four cycles while the channel leaves its start
+* dC from minus to plus full scale in tenths of the span, each step 100 ns into
+* a p1. The first point is held four cycles while the channel leaves its start
 * values, every later point two cycles.
-vdc dcff 0 pwl(0 -200 8.1u -200 8.101u -160 12.1u -160 12.101u -120 16.1u -120 16.101u -80
-+ 20.1u -80 20.101u -40 24.1u -40 24.101u 0 28.1u 0 28.101u 40 32.1u 40 32.101u 80 36.1u 80
-+ 36.101u 120 40.1u 120 40.101u 160 44.1u 160 44.101u 200)
+vdc dcff 0 pwl(0 {-dc_full}
++ {4 * period + 100n} {-dc_full} {4 * period + 101n} {dc_full * -4 / 5}
++ {6 * period + 100n} {dc_full * -4 / 5} {6 * period + 101n} {dc_full * -3 / 5}
++ {8 * period + 100n} {dc_full * -3 / 5} {8 * period + 101n} {dc_full * -2 / 5}
++ {10 * period + 100n} {dc_full * -2 / 5} {10 * period + 101n} {dc_full * -1 / 5}
++ {12 * period + 100n} {dc_full * -1 / 5} {12 * period + 101n} 0
++ {14 * period + 100n} 0 {14 * period + 101n} {dc_full * 1 / 5}
++ {16 * period + 100n} {dc_full * 1 / 5} {16 * period + 101n} {dc_full * 2 / 5}
++ {18 * period + 100n} {dc_full * 2 / 5} {18 * period + 101n} {dc_full * 3 / 5}
++ {20 * period + 100n} {dc_full * 3 / 5} {20 * period + 101n} {dc_full * 4 / 5}
++ {22 * period + 100n} {dc_full * 4 / 5} {22 * period + 101n} {dc_full})
 
-xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
+xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
 
 .include channel_start.spice
-.tran 1n 48.1u 0 20n
+.tran 1n {24 * period + 100n} 0 20n
 
 * nodes that the measurement reads
 .save v(sample) v(outp) v(outn) v(vdd) v(dcff)

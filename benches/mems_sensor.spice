@@ -1,8 +1,9 @@
 * MEMS accelerometer bench model
 
 * Plates of 1 pF + dC (mass to stp) and 1 pF - dC (mass to stn), and 1 pF of
-* stator parasitic each. The voltage on dcff is dC in fF.
-.subckt mems_sensor mass stp stn dcff vss
+* stator parasitic each, less split on stn and more on stp. The voltage on dcff
+* is dC in fF.
+.subckt mems_sensor mass stp stn dcff vss split=0
 
 * fixed plates
 cplatep mass stp 1p
@@ -24,7 +25,7 @@ cholden holdn vss 1p
 fdeltan mass stn vsensen 1
 
 * stator parasitics
-cstatorp stp vss 1p
-cstatorn stn vss 1p
+cstatorp stp vss {1p + split}
+cstatorn stn vss {1p - split}
 
 .ends mems_sensor

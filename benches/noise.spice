@@ -5,11 +5,13 @@ hosta-charge channel: noise per sample, estimate from .noise
 * The array, an OTA at its operating point and an open reset switch are
 * measured at their ports, so a drawn cell brings its extracted capacitance.
 * array with each virtual ground driven in turn and every bottom plate held
-xcaps_probe cap_vgp cap_vgn cap_c2p cap_c2n cap_ref 0 cap_array
+xcaps_probe cap_vgp cap_vgn cap_c2p cap_c2n cap_c2xp cap_c2xn cap_ref 0 cap_array
 vcap_vgp cap_vgp 0 dc 0.9 ac 0
 vcap_vgn cap_vgn 0 dc 0.9 ac 0
 vcap_c2p cap_c2p 0 dc 0.9
 vcap_c2n cap_c2n 0 dc 0.9
+vcap_c2xp cap_c2xp 0 dc 0.9
+vcap_c2xn cap_c2xn 0 dc 0.9
 vcap_ref cap_ref 0 dc 0
 
 * OTA in a DC-only loop, inputs driven in antiphase, outputs held for AC
@@ -44,7 +46,7 @@ vshare_ref share_ref 0 0
 bislandp islandp 0 v = v(vgp1) - v(share_c2) * v(xp1.c2p) - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
 bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
 
-.tran 1n 7u 0 20n
+.tran 1n {3 * period + 1u} 0 20n
 .options sparse
 
 .control
@@ -57,7 +59,8 @@ wrdata noise_tran.txt v(vr2)
 * hold every bootstrap top where the transient left it
 let last = length(time) - 1
 foreach copy p1 p2
-  foreach switch reset_p reset_n hold_p hold_n transfer_p transfer_n drive_mass drive_ref
+  foreach switch reset_p reset_n hold_p hold_n transfer_p transfer_n hold_xp hold_xn transfer_xp
++ transfer_xn drive_mass drive_ref
     let level = v(x{$copy}.x{$switch}.top)[last]
     alter vforce_{$copy}{$switch} dc = $&level
     alter rforce_{$copy}{$switch} = 1e9

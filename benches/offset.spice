@@ -3,20 +3,26 @@ hosta-charge channel: offset at dC = 0
 .include mems_sensor.spice
 .include fixture.spice
 
+* rate, bias, range and the stator parasitics
+.param period=2u ibias=10u range=0 stator_split=0
+.param dc_full={range * 200 + 200}
+
 * supplies and references
 vsupply vdd 0 {vdd}
 vvr vr_src 0 {vr}
 vvcm vcm_src 0 0.9
 ven en_src 0 {vdd}
-vclk clk_src 0 pulse({vdd} 0 1u 1n 1n 999n 2u)
+vrange range_src 0 {range * vdd}
+vclk clk_src 0 pulse({vdd} 0 {period / 2} 1n 1n {period / 2 - 1n} {period})
 
-* three cycles at dC = 0, then two at +200 fF to refer the offset to dC
-vdc dcff 0 pwl(0 0 6.1u 0 6.101u 200)
+* three cycles at dC = 0, then two at full scale to refer the offset to dC
+vdc dcff 0 pwl(0 0 {3 * period + 100n} 0 {3 * period + 101n} {dc_full})
 
-xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
+xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
++ split={stator_split}
 
 .include channel_start.spice
-.tran 1n 10.1u 0 20n
+.tran 1n {5 * period + 100n} 0 20n
 
 * nodes that the measurement reads
 .save v(sample) v(outp) v(outn) v(vdd) v(dcff)

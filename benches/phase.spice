@@ -1,15 +1,18 @@
 * phase_generator timing and supply current
 
-* Drive supply, clock and enable
+* Drive supply, clock, enable and range
+.param range=0
 vsupply vdd 0 dc {vdd}
 vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 999n 2u)
 rclk clk_src clk 50
 ven en_src 0 pwl(0 0 2.1u 0 2.101u {vdd})
 ren en_src en 1k
+vrange range_src 0 {range * vdd}
+rrange range_src range 1k
 
 * Feed the block from its own branch, so that idd is the generator's alone
 vsense vdd vdd_phase 0
-xphase clk en p1 p1b p1e p1eb p2 p2b p2e vdd_phase 0 phase_generator
+xphase clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb p2e vdd_phase 0 phase_generator
 
 * Load the outputs with the blocks that they drive in the channel
 * The switches and the CMFB sit at their operating levels, with the switched

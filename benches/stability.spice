@@ -1,7 +1,7 @@
 hosta-charge channel: loop margins in the transfer and reset phases
 .include static_pair.spice
 
-.tran 1n 7u 0 20n
+.tran 1n {3 * period + 1u} 0 20n
 
 .control
 set wr_singlescale
@@ -11,7 +11,8 @@ run
 * hold every bootstrap top where the transient left it
 let last = length(time) - 1
 foreach copy p1 p2
-  foreach switch reset_p reset_n hold_p hold_n transfer_p transfer_n drive_mass drive_ref
+  foreach switch reset_p reset_n hold_p hold_n transfer_p transfer_n hold_xp hold_xn transfer_xp
++ transfer_xn drive_mass drive_ref
     let level = v(x{$copy}.x{$switch}.top)[last]
     alter vforce_{$copy}{$switch} dc = $&level
     alter rforce_{$copy}{$switch} = 1e9

@@ -4,18 +4,19 @@
 * from the virtual grounds (vgp, vgn) and the OTA's cmfb pin (cmfb_amp) is
 * apart from the CMFB block's output (cmfb_loop). A bench joins them through
 * its probes. vbcm is brought out for the bench's DC path of the CMFB node.
-.subckt static_channel vgp vgn inp inn cmfb_loop cmfb_amp vbcm mass outp outn clk en ibias vcm vr
-+ vdd vss
+.subckt static_channel vgp vgn inp inn cmfb_loop cmfb_amp vbcm mass outp outn clk en range ibias vcm
++ vr vdd vss
 
 * phases
-xphase clk en p1 p1b p1e p1eb p2 p2b sample vdd vss phase_generator
+xphase clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb sample vdd vss phase_generator
+xclock_lines p1 p1b p1e p1eb p2 p2b p2x p2xb sample vss clock_lines
 
 * amplifier and its common-mode loop
 xota inp inn outp outn cmfb_amp vbcm ibias en vdd vss ota
 xcmfb outp outn cmfb_loop vcm vbcm p1 p1b p2 p2b vdd vss sc_cmfb
 
 * feedback and reference capacitors
-xcaps vgp vgn c2p c2n ref vss cap_array
+xcaps vgp vgn c2p c2n c2xp c2xn ref vss cap_array
 
 * switches
 xreset_p outn vgp p1e p1eb vdd vss tg_switch
@@ -24,6 +25,10 @@ xhold_p vcm c2p p1 p1b vdd vss tg_switch
 xhold_n vcm c2n p1 p1b vdd vss tg_switch
 xtransfer_p outn c2p p2 p2b vdd vss tg_switch
 xtransfer_n outp c2n p2 p2b vdd vss tg_switch
+xhold_xp vcm c2xp p1 p1b vdd vss tg_switch
+xhold_xn vcm c2xn p1 p1b vdd vss tg_switch
+xtransfer_xp outn c2xp p2x p2xb vdd vss tg_switch
+xtransfer_xn outp c2xn p2x p2xb vdd vss tg_switch
 
 * excitation
 xdrive_mass p1b mass vr vdd vss excitation_driver
@@ -43,6 +48,8 @@ cwire_cmfb cmfb_amp vss 5f
 cwire_vbcm vbcm vss 5f
 cwire_c2p c2p vss 5f
 cwire_c2n c2n vss 5f
+cwire_c2xp c2xp vss 5f
+cwire_c2xn c2xn vss 5f
 cwire_ref ref vss 5f
 
 .ends static_channel

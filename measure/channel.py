@@ -7,8 +7,10 @@ from measure.wave import average, crossing, edge_time, peak, value_at
 WAVE_FILE = "channel_wave.txt"
 OXIDE_FILE = "channel_oxide_wave.txt"
 SAMPLE_EDGES = (4, 8)
-LAST_CYCLE = (14e-6, 16e-6)
-EDGES_AFTER = 12.5e-6
+
+# Windows in clock periods from the start of the run
+LAST_CYCLE = 7
+EDGES_AFTER = 6.25
 CHECK_DELAY = 200e-9
 FINAL_LEAD = 2e-9
 VIC_BEFORE = 1e-9
@@ -54,6 +56,10 @@ SWITCHES = {
     "hold_n": ("v(xbench.vcm)", f"v({DUT}.c2n)", f"v({DUT}.p1)", f"v({DUT}.p1b)"),
     "transfer_p": ("v(outn)", f"v({DUT}.c2p)", f"v({DUT}.p2)", f"v({DUT}.p2b)"),
     "transfer_n": ("v(outp)", f"v({DUT}.c2n)", f"v({DUT}.p2)", f"v({DUT}.p2b)"),
+    "hold_xp": ("v(xbench.vcm)", f"v({DUT}.c2xp)", f"v({DUT}.p1)", f"v({DUT}.p1b)"),
+    "hold_xn": ("v(xbench.vcm)", f"v({DUT}.c2xn)", f"v({DUT}.p1)", f"v({DUT}.p1b)"),
+    "transfer_xp": ("v(outn)", f"v({DUT}.c2xp)", f"v({DUT}.p2x)", f"v({DUT}.p2xb)"),
+    "transfer_xn": ("v(outp)", f"v({DUT}.c2xn)", f"v({DUT}.p2x)", f"v({DUT}.p2xb)"),
 }
 SWITCH_INNER = ["gate", "top", "bottom", "lift", "release", "pump_a", "pump_b"]
 DRIVERS = {
@@ -207,17 +213,20 @@ def main():
         print(f"channel: strobe fall {edge} at {when * 1e6:.4f} us, dC {capacitances[-1]:g} fF")
 
     # average supply currents over the last cycle
+    period = strobe.clock_period(time, wave["v(sample)"], level)
+    last_cycle = (LAST_CYCLE * period, (LAST_CYCLE + 1) * period)
+    figures["period_us"] = period * 1e6
     supply = wave["v(vdd)"][0]
     reference = wave["v(xbench.vr)"][-1]
-    figures["idd"] = average(time, wave["i(vsupply)"], *LAST_CYCLE)
-    figures["ivr"] = average(time, wave["i(vvr)"], *LAST_CYCLE)
+    figures["idd"] = average(time, wave["i(vsupply)"], *last_cycle)
+    figures["ivr"] = average(time, wave["i(vvr)"], *last_cycle)
 
     # find the excitation edges of the last cycle
     roles = {"p1": f"v({DUT}.p1)", "p1e": f"v({DUT}.p1e)", "p2": f"v({DUT}.p2)",
              "sample": "v(sample)", "mass": "v(mass)", "ref": f"v({DUT}.ref)",
              "stp": "v(stp)", "stn": "v(stn)"}
     edges = excitation_edges(time, {role: wave[name] for role, name in roles.items()},
-                             level, reference, EDGES_AFTER)
+                             level, reference, EDGES_AFTER * period)
     figures.update(edges)
     figures.update(edge_figures(edges))
 
@@ -230,7 +239,7 @@ def main():
     for name, nodes in blocks.items():
         pairs = SWITCH_PAIRS if name in SWITCHES else DRIVER_PAIRS
         waves = {role: oxide_wave[vector] for role, vector in nodes.items()}
-        oxides.append(oxide_peak(oxide_wave["time"], waves, pairs, *LAST_CYCLE))
+        oxides.append(oxide_peak(oxide_wave["time"], waves, pairs, *last_cycle))
         print(f"channel: oxide of {name} {oxides[-1]:.4f} V")
 
     figures["sens_mv_ff"] = sensitivity_mv_ff(capacitances, outputs)

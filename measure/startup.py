@@ -6,9 +6,10 @@ from measure.wave import value_at
 
 WAVE_FILE = "startup_wave.txt"
 CYCLES = 40
-CYCLE = 2e-6
-SEARCH_FROM = 1.5e-6
-SAMPLE_BY = 0.1e-6
+
+# Sample window of a cycle, in clock periods from its end
+SEARCH_FROM = 0.75
+SAMPLE_BY = 0.05
 
 
 def cycles_to_valid(outputs, common_modes, vcm, fraction=1e-3, cm_window=0.01):
@@ -33,23 +34,23 @@ def cycles_to_valid(outputs, common_modes, vcm, fraction=1e-3, cm_window=0.01):
     return first_valid
 
 
-def cycle_samples(time, strobe_wave, vod, vocm, level, cycles=CYCLES):
+def cycle_samples(time, strobe_wave, vod, vocm, level, period, cycles=CYCLES):
     """One row a cycle: (strobe time or None, output, common mode, taken).
 
-    Cycle k looks for the first strobe fall after 2k - 1.5 us, inside its p1.
-    A fall later than 2k + 0.1 us belongs to a later cycle, and a cycle
+    Cycle k looks for the first strobe fall after (k - 0.75) periods, inside
+    its p1. A fall later than (k + 0.05) periods belongs to a later cycle, and a cycle
     without a fall of its own gets an invalid sample of 0 V with a common
     mode of 0 V, as does a run whose strobe never falls at all.
     """
     rows = []
     for cycle in range(1, cycles + 1):
-        after = CYCLE * cycle - SEARCH_FROM
+        after = period * (cycle - SEARCH_FROM)
         try:
             when = strobe.strobe_time(time, strobe_wave, level, 1, after)
         except ValueError:
             rows.append((None, 0.0, 0.0, False))
             continue
-        if when < CYCLE * cycle + SAMPLE_BY:
+        if when < period * (cycle + SAMPLE_BY):
             rows.append((when, value_at(time, vod, when), value_at(time, vocm, when), True))
         else:
             rows.append((when, 0.0, 0.0, False))
@@ -68,7 +69,9 @@ def main():
     if level <= 0:
         raise ValueError("the supply never rises")
     vcm = wave["v(xbench.vcm)"][-1]
-    rows = cycle_samples(time, wave["v(sample)"], vod, vocm, level)
+    period = strobe.clock_period(time, wave["v(sample)"], level)
+    print(f"startup: clock period {period * 1e6:g} us")
+    rows = cycle_samples(time, wave["v(sample)"], vod, vocm, level, period)
 
     # print each cycle's sample as the bench did
     for cycle, (when, output, mode, taken) in enumerate(rows, start=1):

@@ -2,7 +2,7 @@
 
 import os
 
-from measure.wave import crossing, read_wrdata, value_at
+from measure.wave import crossing, crossings, read_wrdata, value_at
 
 
 def read_run(folder, name, vectors):
@@ -40,3 +40,19 @@ def sample(time, strobe, output, level, count, after=0.0):
     """Time and output value at the count-th strobe fall."""
     when = strobe_time(time, strobe, level, count, after)
     return when, value_at(time, output, when)
+
+
+
+def clock_period(time, strobe, level, cycles=4):
+    """Clock period from the last strobe falls of a run, to the nearest ns.
+
+    The strobe falls once a cycle at the same point of it once the channel
+    runs, and every bench runs a whole number of nanoseconds a cycle.
+    """
+    falls = crossings(time, strobe, level, "fall")
+    if cycles < 1 or len(falls) < cycles + 1:
+        raise ValueError(f"{len(falls)} strobe falls give no period over {cycles} cycles")
+    period = round((falls[-1] - falls[-1 - cycles]) / cycles * 1e9) / 1e9
+    if period <= 0:
+        raise ValueError("the strobe gives no period")
+    return period

@@ -1,5 +1,5 @@
 * Two-phase clock generator
-.subckt phase_generator clk en p1 p1b p1e p1eb p2 p2b p2e vdd vss
+.subckt phase_generator clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb p2e vdd vss
 
 * Invert the clock
 xmn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock line
@@ -136,6 +136,45 @@ xmp_cancel_p2 p2 pre_p2b p2 vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as
 xmn_cancel_p2b p2b pre_p2 p2b vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2b
 xmp_cancel_p2b p2b pre_p2 p2b vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2b
 
+* Gate phase 2 with range
+* range is gated here, ahead of a copy of the p2 pair's split, latch, predrivers, drivers,
+* cancel devices and line capacitors, so that p2x and p2xb keep the alignment of every other
+* pair. A gate outside the generator would pass the two edges through unlike devices.
+xmn_range_b range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the pin
+xmp_range_b range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load on the pin
+xmn_range_on range_on range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static level
+xmp_range_on range_on range_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static level
+xmn_drive2x_b drive2x_b phase2 drive2x_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, as strong as xmn_drive2_b
+xmn_drive2x_range drive2x_stack range_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, as strong as xmn_drive2_b
+xmp_drive2x_b drive2x_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xmp_drive2_b
+xmp_drive2x_range drive2x_b range_on vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ holds drive2x_b high in the low range
+
+* Split drive2x_b
+xmn_drive2x drive2x drive2x_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmn_drive2
+xmp_drive2x drive2x drive2x_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xmp_drive2
+xmn_pass_2x drive2x_pass vdd drive2x_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmn_pass_2
+xmp_pass_2x drive2x_pass vss drive2x_b vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xmp_pass_2
+xmn_latch_2x_pass drive2x_pass drive2x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmn_latch_2_pass
+xmp_latch_2x_pass drive2x_pass drive2x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_2_pass
+xmn_latch_2x_b drive2x drive2x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmn_latch_2_b
+xmp_latch_2x_b drive2x drive2x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_2_b
+xmn_pre_p2x pre_p2x drive2x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xmn_pre_p2
+xmp_pre_p2x pre_p2x drive2x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xmp_pre_p2
+xmn_pre_p2xb pre_p2xb drive2x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as pre_p2x, p2xb drives no strobe gate
+xmp_pre_p2xb pre_p2xb drive2x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as pre_p2x, p2xb drives no strobe gate
+
+* Drive p2x and p2xb
+xmn_p2x p2x pre_p2x vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2
+xmp_p2x p2x pre_p2x vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2
+xmn_p2xb p2xb pre_p2xb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2b
+xmp_p2xb p2xb pre_p2xb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2b
+xcap_p2x p2x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, as p2
+xcap_p2xb p2xb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, as p2b
+xmn_cancel_p2x p2x pre_p2xb p2x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2x
+xmp_cancel_p2x p2x pre_p2xb p2x vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2x
+xmn_cancel_p2xb p2xb pre_p2x p2xb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2xb
+xmp_cancel_p2xb p2xb pre_p2x p2xb vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2xb
+
 * Gate the strobe
 * p2e falls straight from the rising clock, ahead of p2 by the phase2_b ramp.
 xmn_strobe_clk p2e clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 50 fF, 0.4 ns fall at ss_cold
@@ -170,4 +209,12 @@ cwire_pre_p1b pre_p1b vss 5f $ estimated wire load
 cwire_drive2_pass drive2_pass vss 5f $ estimated wire load
 cwire_pre_p2 pre_p2 vss 5f $ estimated wire load
 cwire_pre_p2b pre_p2b vss 5f $ estimated wire load
+cwire_range_b range_b vss 5f $ estimated wire load
+cwire_range_on range_on vss 5f $ estimated wire load
+cwire_drive2x_b drive2x_b vss 5f $ estimated wire load
+cwire_drive2x_stack drive2x_stack vss 5f $ estimated wire load
+cwire_drive2x drive2x vss 5f $ estimated wire load
+cwire_drive2x_pass drive2x_pass vss 5f $ estimated wire load
+cwire_pre_p2x pre_p2x vss 5f $ estimated wire load
+cwire_pre_p2xb pre_p2xb vss 5f $ estimated wire load
 .ends phase_generator

@@ -526,7 +526,7 @@ def startup_wave(first_cycle, last_cycle, cycles=6):
 def test_startup_cycles_before_the_first_strobe_are_invalid():
     time, wave, cycle_of = startup_wave(3, 6)
     vod = [0.1 * c for c in cycle_of]
-    rows = startup.cycle_samples(time, wave, vod, [0.9] * len(time), 0.9, cycles=6)
+    rows = startup.cycle_samples(time, wave, vod, [0.9] * len(time), 0.9, 2 * US, cycles=6)
     # cycles 1 and 2 find the fall of cycle 3, which is too late to be theirs
     assert [taken for _, _, _, taken in rows] == [False, False, True, True, True, True]
     assert rows[0][0] == pytest.approx(6.001 * US) and rows[1][0] == pytest.approx(6.001 * US)
@@ -535,7 +535,7 @@ def test_startup_cycles_before_the_first_strobe_are_invalid():
 
 def test_startup_cycle_without_any_later_fall():
     time, wave, cycle_of = startup_wave(1, 4)
-    rows = startup.cycle_samples(time, wave, [0.48] * len(time), [0.9] * len(time), 0.9, cycles=6)
+    rows = startup.cycle_samples(time, wave, [0.48] * len(time), [0.9] * len(time), 0.9, 2 * US, cycles=6)
     assert [when is None for when, _, _, _ in rows] == [False] * 4 + [True] * 2
     assert [mode for _, _, mode, _ in rows] == [0.9] * 4 + [0.0] * 2
 

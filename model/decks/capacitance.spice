@@ -5,13 +5,15 @@ vsupply vdd 0 {vdd}
 ven en 0 {vdd}
 
 * array with its estimated wires, every port held by a source
-xcaps vgp vgn c2p c2n ref 0 cap_array
+xcaps vgp vgn c2p c2n c2xp c2xn ref 0 cap_array
 cwire_vgp vgp 0 20f
 cwire_vgn vgn 0 20f
 vvgp vgp 0 dc 0.9 ac 0
 vvgn vgn 0 dc 0.9 ac 0
 vc2p c2p 0 dc 0.9 ac 0
 vc2n c2n 0 dc 0.9 ac 0
+vc2xp c2xp 0 dc 0.9 ac 0
+vc2xn c2xn 0 dc 0.9 ac 0
 vref ref 0 dc 0 ac 0
 
 * OTA at its operating point, inputs driven, outputs held for AC

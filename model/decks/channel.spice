@@ -3,22 +3,27 @@ hosta-charge model reference: the channel at full scale
 .include ../../benches/mems_sensor.spice
 .include ../../benches/fixture.spice
 
+* rate, bias and range
+.param period=2u ibias=10u range=0
+.param dc_full={range * 200 + 200}
+
 * supplies and references
 vsupply vdd 0 {vdd}
 vvr vr_src 0 {vr}
 vvcm vcm_src 0 0.9
 ven en_src 0 {vdd}
+vrange range_src 0 {range * vdd}
 
-* clock high for p1 first, 500 kHz
-vclk clk_src 0 pulse({vdd} 0 1u 1n 1n 999n 2u)
+* clock high for p1 first
+vclk clk_src 0 pulse({vdd} 0 {period / 2} 1n 1n {period / 2 - 1n} {period})
 
-* dC of +200 fF for four cycles, then -200 fF from 100 ns into the fifth p1
-vdc dcff 0 pwl(0 200 8.1u 200 8.101u -200)
+* dC at full scale for four cycles, then at minus full scale from 100 ns into the fifth p1
+vdc dcff 0 pwl(0 {dc_full} {4 * period + 100n} {dc_full} {4 * period + 101n} {-dc_full})
 
-xbench clk_src en_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
+xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
 
 .include ../../benches/channel_start.spice
-.tran 1n 16.1u 0 20n
+.tran 1n {8 * period + 100n} 0 20n
 .save v(outp) v(outn) v(sample)
 
 .control
