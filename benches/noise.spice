@@ -10,7 +10,7 @@ vcap_vgp cap_vgp 0 dc 0.9 ac 0
 vcap_vgn cap_vgn 0 dc 0.9 ac 0
 vcap_c2p cap_c2p 0 dc 0.9
 vcap_c2n cap_c2n 0 dc 0.9
-vcap_c2xp cap_c2xp 0 dc 0.9
+vcap_c2xp cap_c2xp 0 dc 0.9 ac 0
 vcap_c2xn cap_c2xn 0 dc 0.9
 vcap_ref cap_ref 0 dc 0
 
@@ -41,10 +41,13 @@ vsw_clkb sw_clkb 0 {vdd}
 * each weighted by its share. The reset switches freeze this when they open.
 * The shares are set from the probes before the noise runs.
 vshare_c2 share_c2 0 0
+vshare_c2x share_c2x 0 0
 vshare_plate share_plate 0 0
 vshare_ref share_ref 0 0
-bislandp islandp 0 v = v(vgp1) - v(share_c2) * v(xp1.c2p) - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
-bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
+bislandp islandp 0 v = v(vgp1) - v(share_c2) * v(xp1.c2p) - v(share_c2x) * v(xp1.c2xp)
++ - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
+bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_c2x) * v(xp1.c2xn)
++ - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
 
 .tran 1n {3 * period + 1u} 0 20n
 .options sparse
@@ -54,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 10
 run
-wrdata noise_tran.txt v(vr2)
+wrdata noise_tran.txt v(vr2) v(vdd) v(range2)
 
 * hold every bootstrap top where the transient left it
 let last = length(time) - 1
@@ -75,12 +78,19 @@ alter @vota_inn[acmag] = 0.5
 alter @vota_inn[acphase] = 180
 alter @vsw_b[acmag] = 1
 ac lin 1 1meg 1meg
-wrdata noise_island_p.txt i(vcap_c2p) i(vcap_ref) i(vcap_vgp) i(vcap_vgn) i(vota_inp) i(vsw_b)
+wrdata noise_island_p.txt i(vcap_c2p) i(vcap_c2xp) i(vcap_ref) i(vcap_vgp) i(vcap_vgn) i(vota_inp)
++ i(vsw_b)
 alter @vcap_vgp[acmag] = 0
 alter @vcap_vgn[acmag] = 1
 ac lin 1 1meg 1meg
-wrdata noise_island_n.txt i(vcap_c2n) i(vcap_ref)
+wrdata noise_island_n.txt i(vcap_c2n) i(vcap_c2xn) i(vcap_ref)
 alter @vcap_vgn[acmag] = 0
+
+* probe the C2X outer plate, which floats in the low range's transfer phase
+alter @vcap_c2xp[acmag] = 1
+ac lin 1 1meg 1meg
+wrdata noise_island_x.txt i(vcap_c2xp)
+alter @vcap_c2xp[acmag] = 0
 alter @vota_inp[acmag] = 0
 alter @vota_inn[acmag] = 0
 alter @vsw_b[acmag] = 0
@@ -88,10 +98,11 @@ alter @vvcm[acmag] = 1
 
 * set the island shares from the probes
 * The reset run needs the shares before it starts, so measure.noise runs here
-* on the two probe files and hands the shares back as a raw file.
+* on the probe files and hands the shares back as a raw file.
 shell PYTHONPATH=$ROOT python3 -m measure.noise island .
 load noise_shares.raw
 alter vshare_c2 dc = $&share_c2
+alter vshare_c2x dc = $&share_c2x
 alter vshare_plate dc = $&share_plate
 alter vshare_ref dc = $&share_ref
 

@@ -14,42 +14,60 @@ BOLTZMANN = 1.380649e-23
 PLATE = 1e-12
 STATOR = 1e-12
 WIRE = 20e-15
+WIRE_C2X = 5e-15
 
 P_SIDE_FILE = "noise_island_p.txt"
 N_SIDE_FILE = "noise_island_n.txt"
+X_FILE = "noise_island_x.txt"
 TRAN_FILE = "noise_tran.txt"
 RESET_FILE = "noise_reset.txt"
 TRANSFER_FILE = "noise_transfer.txt"
 SHARES_FILE = "noise_shares.raw"
-P_SIDE = ["i(vcap_c2p)", "i(vcap_ref)", "i(vcap_vgp)", "i(vcap_vgn)", "i(vota_inp)", "i(vsw_b)"]
-N_SIDE = ["i(vcap_c2n)", "i(vcap_ref)"]
-SHARES = ["share_c2", "share_plate", "share_ref"]
+P_SIDE = ["i(vcap_c2p)", "i(vcap_c2xp)", "i(vcap_ref)", "i(vcap_vgp)", "i(vcap_vgn)", "i(vota_inp)",
+          "i(vsw_b)"]
+N_SIDE = ["i(vcap_c2n)", "i(vcap_c2xn)", "i(vcap_ref)"]
+X_SIDE = ["i(vcap_c2xp)"]
+SHARES = ["share_c2", "share_c2x", "share_plate", "share_ref"]
 
 # The OTA probe drives each input with half the differential step.
 OTA_DRIVE = 0.5
 
+# Least outer-plate capacitance taken as zero, in F
+OUTER_TOLERANCE = 1e-17
 
-def island(p_side, n_side, frequency):
-    """Feedback, reference and island capacitances, in F, from the two probe runs.
+
+def island(p_side, n_side, x_side, frequency):
+    """Feedback, extension, reference and island capacitances, in F, from the probe runs.
 
     p_side and n_side map each probe source's current to its complex value,
     with the P and the N virtual ground driven in turn. The virtual grounds
     move in antiphase, so the coupling between them counts twice: once in the
-    driven node's own current and once in the held node's.
+    driven node's own current and once in the held node's. x_side holds the
+    current of the C2X outer plate driven alone. In the low range's transfer
+    phase that plate floats on its array parasitic, the open hold_x and
+    transfer_x switches and its wire.
     """
     amplifier = capacitance(frequency, p_side["i(vota_inp)"], OTA_DRIVE)
     switch = capacitance(frequency, p_side["i(vsw_b)"])
+    extension_p = capacitance(frequency, p_side["i(vcap_c2xp)"])
     parts = [capacitance(frequency, p_side["i(vcap_vgp)"]),
              capacitance(frequency, p_side["i(vcap_vgn)"]),
              amplifier, switch, PLATE, STATOR, WIRE]
+    # A schematic array has no bottom-plate parasitic, so its outer plate may read zero.
+    outer = capacitance(frequency, x_side["i(vcap_c2xp)"]) - extension_p
+    if outer < -OUTER_TOLERANCE:
+        raise ValueError(f"the C2X outer plate reads {outer * 1e15:.3g} fF of its own")
+    outer = max(outer, 0.0)
     return {
         "feedback": 0.5 * (capacitance(frequency, p_side["i(vcap_c2p)"])
                            + capacitance(frequency, n_side["i(vcap_c2n)"])),
+        "extension": 0.5 * (extension_p + capacitance(frequency, n_side["i(vcap_c2xn)"])),
         "reference": 0.5 * (capacitance(frequency, p_side["i(vcap_ref)"])
                             + capacitance(frequency, n_side["i(vcap_ref)"])),
         "island": sum(parts),
         "amplifier": amplifier,
         "switch": switch,
+        "floating": outer + 2 * switch + WIRE_C2X,
     }
 
 
@@ -59,6 +77,7 @@ def shares(capacitances):
     if total <= 0:
         raise ValueError("the island has no capacitance")
     return {"share_c2": capacitances["feedback"] / total,
+            "share_c2x": capacitances["extension"] / total,
             "share_plate": PLATE / total,
             "share_ref": capacitances["reference"] / total}
 
@@ -109,9 +128,10 @@ def read_point(path, names):
 def read_island(folder):
     p_side = read_point(os.path.join(folder, P_SIDE_FILE), ["frequency"] + P_SIDE)
     n_side = read_point(os.path.join(folder, N_SIDE_FILE), ["frequency"] + N_SIDE)
-    if p_side["frequency"] != n_side["frequency"]:
-        raise ValueError("the two probe runs are at different frequencies")
-    return island(p_side, n_side, p_side["frequency"])
+    x_side = read_point(os.path.join(folder, X_FILE), ["frequency"] + X_SIDE)
+    if not p_side["frequency"] == n_side["frequency"] == x_side["frequency"]:
+        raise ValueError("the probe runs are at different frequencies")
+    return island(p_side, n_side, x_side, p_side["frequency"])
 
 
 def noise_ff(reset_vrms, total_capacitance, feedback_capacitance, transfer_vrms, sensitivity):
@@ -130,6 +150,25 @@ def noise_ff(reset_vrms, total_capacitance, feedback_capacitance, transfer_vrms,
     reset = total_capacitance * reset_vrms / feedback_capacitance / sensitivity
     transfer = transfer_vrms / sensitivity
     return 1e15 * math.hypot(reset, transfer), 1e15 * reset, 1e15 * transfer
+
+
+def floating_charge(extension, floating, total_capacitance, celsius):
+    """rms differential charge that the floating C2X plates hand to C2 in the low range.
+
+    hold_x opens after the island is frozen and leaves kT/C on each outer
+    plate. The plate's node sees its own parasitic and C2X in series with the
+    rest of the island. With the virtual ground held in the transfer phase,
+    the share C2X / (C2X + parasitic) of that charge reaches the island side.
+    The two sides are independent.
+    """
+    if extension <= 0 or floating <= 0 or total_capacitance <= extension:
+        raise ValueError("the extension, its plate and the island must be positive, the island larger")
+    kelvin = celsius + 273.15
+    if kelvin <= 0:
+        raise ValueError(f"temperature {celsius} C is below absolute zero")
+    node = floating + extension * (total_capacitance - extension) / total_capacitance
+    share = extension / (extension + floating)
+    return share * math.sqrt(2 * BOLTZMANN * kelvin * node)
 
 
 def ktc_floor_ff(total_capacitance, feedback_capacitance, sensitivity, celsius):
@@ -168,8 +207,12 @@ def sensitivity_v_per_f(reference_voltage, feedback_capacitance):
     return 2 * reference_voltage / feedback_capacitance
 
 
-def read_run(folder):
-    """Island capacitances, sensitivity and both integrated noise voltages of a run."""
+def read_run(folder, celsius):
+    """Island capacitances, range, sensitivity and the noise of a run at a temperature.
+
+    In the high range C2X joins C2 in the transfer phase, and in the low range
+    its floating outer plates add their own frozen charge.
+    """
     capacitances = read_island(folder)
 
     # check that the island step wrote the shares of these probes
@@ -178,19 +221,31 @@ def read_run(folder):
         if not math.isclose(applied[name], value, rel_tol=1e-9):
             raise ValueError(f"{SHARES_FILE} holds {name} {applied[name]!r}, the probes give {value!r}")
 
-    tran = read_wrdata(os.path.join(folder, TRAN_FILE), ["v(vr2)"])
+    tran = read_wrdata(os.path.join(folder, TRAN_FILE), ["v(vr2)", "v(vdd)", "v(range2)"])
+    high = tran["v(range2)"][-1] > tran["v(vdd)"][-1] / 2
+    feedback = capacitances["feedback"] + (capacitances["extension"] if high else 0.0)
+    charge = 0.0 if high else floating_charge(capacitances["extension"], capacitances["floating"],
+                                               capacitances["island"], celsius)
     reset = read_point(os.path.join(folder, RESET_FILE), ["onoise_total"])["onoise_total"]
     transfer = read_point(os.path.join(folder, TRANSFER_FILE), ["onoise_total"])["onoise_total"]
-    return {**capacitances, "sensitivity": sensitivity_v_per_f(tran["v(vr2)"][-1], capacitances["feedback"]),
-            "reset_vrms": reset, "transfer_vrms": transfer}
+    return {**capacitances, "range": int(high), "feedback_total": feedback,
+            "sensitivity": sensitivity_v_per_f(tran["v(vr2)"][-1], feedback),
+            "reset_vrms": reset, "transfer_vrms": transfer, "floating_charge": charge}
+
+
+def terms(run):
+    """The noise terms of a run in fF rms of dC, by name, and their total."""
+    _, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback_total"],
+                                  run["transfer_vrms"], run["sensitivity"])
+    floating = 1e15 * run["floating_charge"] / run["feedback_total"] / run["sensitivity"]
+    return {"reset": reset, "transfer": transfer, "floating": floating,
+            "total": math.sqrt(reset ** 2 + transfer ** 2 + floating ** 2)}
 
 
 def breakdown(folder):
     """The noise terms of a run folder in fF rms of dC, by name; they add in power."""
-    run = read_run(folder)
-    _, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback"],
-                                  run["transfer_vrms"], run["sensitivity"])
-    return {"reset": reset, "transfer": transfer}
+    parts = terms(read_run(folder, run_temperature()))
+    return {name: parts[name] for name in ("reset", "transfer", "floating") if parts[name] > 0}
 
 
 def island_main():
@@ -207,21 +262,23 @@ def island_main():
 
 def main():
     folder = run_folder()
-    run = read_run(folder)
-    print(f"noise: reset {run['reset_vrms']:.6g} V rms, transfer {run['transfer_vrms']:.6g} V rms, "
-          f"sensitivity {run['sensitivity']:.6g} V/F")
-    report({"c2_ff": 1e15 * run["feedback"], "cref_ff": 1e15 * run["reference"],
-            "island_amplifier_ff": 1e15 * run["amplifier"], "island_switch_ff": 1e15 * run["switch"],
-            "island_ff": 1e15 * run["island"]})
+    celsius = run_temperature()
+    run = read_run(folder, celsius)
+    print(f"noise: range {'high' if run['range'] else 'low'}, reset {run['reset_vrms']:.6g} V rms, "
+          f"transfer {run['transfer_vrms']:.6g} V rms, sensitivity {run['sensitivity']:.6g} V/F")
+    report({"c2_ff": 1e15 * run["feedback"], "c2x_ff": 1e15 * run["extension"],
+            "cref_ff": 1e15 * run["reference"], "island_amplifier_ff": 1e15 * run["amplifier"],
+            "island_switch_ff": 1e15 * run["switch"], "island_ff": 1e15 * run["island"],
+            "c2x_plate_ff": 1e15 * run["floating"]})
 
-    # refer both parts to dC and compare the reset part with its kT/C floor
-    total, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback"],
-                                      run["transfer_vrms"], run["sensitivity"])
-    floor = ktc_floor_ff(run["island"], run["feedback"], run["sensitivity"], run_temperature())
-    print(f"noise: reset part {reset:.4g} fF, transfer part {transfer:.4g} fF, "
-          f"reset floor {floor:.4g} fF")
-    report({"noise_ff": total, "noise_reset_ff": reset, "noise_transfer_ff": transfer,
-            "noise_reset_floor_ff": floor, "noise_reset_ratio": reset / floor})
+    # refer every part to dC and compare the reset part with its kT/C floor
+    parts = terms(run)
+    floor = ktc_floor_ff(run["island"], run["feedback_total"], run["sensitivity"], celsius)
+    print(f"noise: reset part {parts['reset']:.4g} fF, transfer part {parts['transfer']:.4g} fF, "
+          f"floating C2X part {parts['floating']:.4g} fF, reset floor {floor:.4g} fF")
+    report({"noise_ff": parts["total"], "noise_reset_ff": parts["reset"],
+            "noise_transfer_ff": parts["transfer"], "noise_floating_ff": parts["floating"],
+            "noise_reset_floor_ff": floor, "noise_reset_ratio": parts["reset"] / floor})
 
 
 if __name__ == "__main__":

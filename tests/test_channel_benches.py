@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from measure import channel, inl, loop, noise, offset, settle, startup, strobe, trace
+from measure import channel, inl, loop, noise, offset, range_change, settle, startup, strobe, trace
 from measure.table import TableError, main_guard
 
 US = 1e-6
@@ -118,6 +118,23 @@ def test_read_run_needs_every_vector(tmp_path):
         strobe.read_run(str(tmp_path), "w.txt", ["v(b)"])
     with pytest.raises(TableError):
         strobe.read_run(str(tmp_path), "none.txt", ["v(a)"])
+
+
+def test_clock_period_from_the_last_falls():
+    for period in (2 * US, 8 * US):
+        falls = [period * k + 3.3 * NS for k in range(1, 9)]
+        corners = strobe_corners(falls, stop=falls[-1] + 0.2 * US)
+        time = grid(corners, step=25 * NS)
+        assert strobe.clock_period(time, piecewise(corners, time), 0.9) == pytest.approx(period, abs=1e-15)
+
+
+def test_clock_period_needs_enough_falls():
+    corners = strobe_corners([2 * US, 4 * US, 6 * US])
+    time = grid(corners)
+    with pytest.raises(ValueError):
+        strobe.clock_period(time, piecewise(corners, time), 0.9)
+    with pytest.raises(ValueError):
+        strobe.clock_period(time, piecewise(corners, time), 0.9, cycles=0)
 
 
 # channel: oxide stress
@@ -262,16 +279,21 @@ def test_excitation_edges_fail_without_an_edge():
 
 # channel: the post on a synthetic run
 
-def channel_run(folder, oxide_peak_volts=1.812, drop=None):
-    """A channel run folder whose figures are known."""
+def channel_run(folder, oxide_peak_volts=1.812, drop=None, period=2 * US):
+    """A channel run folder whose figures are known.
+
+    The synthetic cycle of edge_corners moves with the period to the seventh
+    cycle, where it stands in a 2 us run.
+    """
     vdd, vr = 1.8, 0.9
-    falls = [2 * US * k for k in range(1, 9)]
-    corners = strobe_corners([f + 0.001 * US for f in falls], stop=16.1 * US)
-    time = sorted(set(grid(corners)) | set(edge_waves(vr)[0]))
+    falls = [period * k for k in range(1, 9)]
+    corners = strobe_corners([f + 0.001 * US for f in falls], stop=8 * period + 0.1 * US)
+    shift = 6.5 * period - 13 * US
+    time = sorted(set(grid(corners)) | {t + shift for t in edge_waves(vr)[0]})
     sample = piecewise(corners, time)
-    # the output steps from +0.48 V to -0.48 V at 8.1 us with dC
-    vod = steps(time, [(0.0, 0.48), (8.1 * US, -0.48)])
-    dcff = steps(time, [(0.0, 200.0), (8.1 * US, -200.0)])
+    # the output steps from +0.48 V to -0.48 V 100 ns into the fifth cycle with dC
+    vod = steps(time, [(0.0, 0.48), (4 * period + 0.1 * US, -0.48)])
+    dcff = steps(time, [(0.0, 200.0), (4 * period + 0.1 * US, -200.0)])
     columns = {
         "time": time, "v(sample)": sample,
         "v(outp)": [0.9 + v / 2 for v in vod], "v(outn)": [0.9 - v / 2 for v in vod],
@@ -282,15 +304,15 @@ def channel_run(folder, oxide_peak_volts=1.812, drop=None):
     for role, name in (("p1", "v(xbench.xdut.p1)"), ("p1e", "v(xbench.xdut.p1e)"),
                        ("p2", "v(xbench.xdut.p2)"), ("mass", "v(mass)"), ("ref", "v(xbench.xdut.ref)"),
                        ("stp", "v(stp)"), ("stn", "v(stn)")):
-        points = edge_corners(vr)[role]
-        points = [(0.0, points[0][1])] + points + [(16.1 * US, points[-1][1])]
+        points = [(t + shift, v) for t, v in edge_corners(vr)[role]]
+        points = [(0.0, points[0][1])] + points + [(8 * period + 0.1 * US, points[-1][1])]
         columns[name] = piecewise(points, time)
     if drop:
         del columns[drop]
     write_wrdata(folder / channel.WAVE_FILE, "time", columns)
 
     # oxide nodes: every node at 0.9 V except one gate that peaks inside the last cycle
-    oxide_time = [13.95 * US, 14.5 * US, 15.0 * US, 16.05 * US]
+    oxide_time = [7 * period - 0.05 * US, 7.25 * period, 7.5 * period, 8 * period + 0.05 * US]
     vectors = {node for name in channel.SWITCHES for node in channel.switch_nodes(name).values()}
     vectors |= {node for name in channel.DRIVERS for node in channel.driver_nodes(name).values()}
     oxide = {"time": oxide_time}
@@ -313,6 +335,17 @@ def test_channel_post_on_a_known_run(tmp_path, monkeypatch, capsys):
     assert float(printed["tsample4"]) == pytest.approx(8.001 * US, rel=1e-5)
     assert float(printed["vod8"]) == pytest.approx(-0.48)
     assert float(printed["gap12_ns"]) == pytest.approx(20.0, rel=1e-4)
+
+
+def test_channel_post_windows_follow_the_period(tmp_path, monkeypatch, capsys):
+    channel_run(tmp_path, period=8 * US)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    channel.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["period_us"]) == pytest.approx(8.0)
+    assert float(printed["tsample8"]) == pytest.approx(64.001 * US, rel=1e-6)
+    # the peak at 7.5 periods lies inside the last cycle, the ends outside it
+    assert float(printed["oxide_excess_mv"]) == pytest.approx(12.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("drop", ["v(xbench.xdut.p2)", "i(vvr)", "v(dcff)"])
@@ -567,6 +600,66 @@ def test_startup_post_fails_without_the_wave(tmp_path, monkeypatch):
     assert stop.value.code == 1
 
 
+# range change
+
+def test_invalid_after_changes_counts_each_change():
+    ranges = [0, 0, 1, 1, 1, 0, 0, 0]
+    outputs = [0.48, 0.48, 0.30, 0.24, 0.24, 0.25, 0.47, 0.48]
+    # 0.1 % of 0.48 V is 0.48 mV either way
+    assert range_change.invalid_after_changes(ranges, outputs, {0: 0.48, 1: 0.48}) == [1, 2]
+    assert range_change.invalid_after_changes(ranges[::-1], outputs[::-1], {0: 0.48, 1: 0.48}) == [2, 0]
+
+
+def test_invalid_after_changes_tolerance_follows_the_range():
+    ranges = [0, 1, 1, 1]
+    outputs = [0.48, 0.2406, 0.2402, 0.2400]
+    # 0.6 mV is valid against 0.96 mV (full scale 0.96 V) and not against 0.48 mV
+    assert range_change.invalid_after_changes(ranges, outputs, {0: 0.48, 1: 0.96}) == [0]
+    assert range_change.invalid_after_changes(ranges, outputs, {0: 0.96, 1: 0.48}) == [1]
+
+
+@pytest.mark.parametrize("ranges", [[0, 0, 0, 0], [0, 0, 0, 1], [0, 2, 2, 2], [0, 1, 1]])
+def test_invalid_after_changes_refuses_a_bad_record(ranges):
+    with pytest.raises(ValueError):
+        range_change.invalid_after_changes(ranges, [0.48] * 4, {0: 0.48, 1: 0.48})
+
+
+def range_change_run(folder, glitch=0.0, drop=None):
+    """Twelve samples at 200 fF: range high from sample 5 to 8, low before and after."""
+    falls = [2 * US * k + 0.001 * US for k in range(1, 13)]
+    corners = strobe_corners(falls, stop=24.1 * US)
+    time = grid(corners)
+    levels = [(0.0, 0.48), (9.5 * US, 0.24 + glitch), (10.5 * US, 0.24), (17.5 * US, 0.25),
+              (18.5 * US, 0.48)]
+    vod = steps(time, levels)
+    columns = {"time": time, "v(sample)": piecewise(corners, time),
+               "v(outp)": [0.9 + v / 2 for v in vod], "v(outn)": [0.9 - v / 2 for v in vod],
+               "v(vdd)": [1.8] * len(time), "v(dcff)": [200.0] * len(time),
+               "v(xbench.range)": steps(time, [(0.0, 0.0), (9.5 * US, 1.8), (17.5 * US, 0.0)])}
+    if drop:
+        del columns[drop]
+    write_wrdata(folder / range_change.WAVE_FILE, "time", columns)
+
+
+@pytest.mark.parametrize("glitch, expected", [(0.0, 1), (0.01, 1)])
+def test_range_change_post(tmp_path, monkeypatch, capsys, glitch, expected):
+    range_change_run(tmp_path, glitch)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    range_change.main()
+    out = capsys.readouterr().out
+    # sample 9 still holds the high range's output after the fall of range
+    assert f"invalid_samples = {expected}" in out.splitlines()
+    assert "range_change: 1 invalid samples from sample 9" in out
+
+
+def test_range_change_post_fails_without_the_range(tmp_path, monkeypatch):
+    range_change_run(tmp_path, drop="v(xbench.range)")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        main_guard(range_change.main)
+    assert stop.value.code == 1
+
+
 # noise
 
 OMEGA = 2 * math.pi * 1e6
@@ -583,39 +676,67 @@ def test_capacitance_from_the_probe_current():
         trace.capacitance(1e6, 1j, drive=0.0)
 
 
-def probe_currents(c2p=750e-15, c2n=740e-15, refp=1000e-15, refn=998e-15, array=2800e-15,
-                   couple=10e-15, amplifier=360e-15, switch=21e-15):
-    p_side = {"i(vcap_c2p)": -1j * OMEGA * c2p, "i(vcap_ref)": -1j * OMEGA * refp,
+def probe_currents(c2p=750e-15, c2n=740e-15, c2xp=752e-15, c2xn=748e-15, refp=1000e-15, refn=998e-15,
+                   array=3550e-15, couple=10e-15, amplifier=360e-15, switch=21e-15, plate=30e-15):
+    p_side = {"i(vcap_c2p)": -1j * OMEGA * c2p, "i(vcap_c2xp)": -1j * OMEGA * c2xp,
+              "i(vcap_ref)": -1j * OMEGA * refp,
               "i(vcap_vgp)": -1j * OMEGA * array, "i(vcap_vgn)": 1j * OMEGA * couple,
               "i(vota_inp)": -1j * 0.5 * OMEGA * amplifier, "i(vsw_b)": -1j * OMEGA * switch}
-    n_side = {"i(vcap_c2n)": -1j * OMEGA * c2n, "i(vcap_ref)": -1j * OMEGA * refn}
-    return p_side, n_side
+    n_side = {"i(vcap_c2n)": -1j * OMEGA * c2n, "i(vcap_c2xn)": -1j * OMEGA * c2xn,
+              "i(vcap_ref)": -1j * OMEGA * refn}
+    x_side = {"i(vcap_c2xp)": -1j * OMEGA * (c2xp + plate)}
+    return p_side, n_side, x_side
 
 
 def test_island_sums_its_parts_and_the_bench_parts():
-    p_side, n_side = probe_currents()
-    parts = noise.island(p_side, n_side, 1e6)
+    parts = noise.island(*probe_currents(), 1e6)
     assert parts["feedback"] == pytest.approx(745e-15)
+    assert parts["extension"] == pytest.approx(750e-15)
     assert parts["reference"] == pytest.approx(999e-15)
     assert parts["amplifier"] == pytest.approx(360e-15)
     assert parts["switch"] == pytest.approx(21e-15)
-    assert parts["island"] == pytest.approx((2800 + 10 + 360 + 21 + 1000 + 1000 + 20) * 1e-15)
+    assert parts["island"] == pytest.approx((3550 + 10 + 360 + 21 + 1000 + 1000 + 20) * 1e-15)
+    # the outer plate's own 30 fF, two open switches and its 5 fF wire
+    assert parts["floating"] == pytest.approx((30 + 2 * 21 + 5) * 1e-15)
+
+
+def test_island_refuses_an_outer_plate_without_capacitance():
+    p_side, n_side, x_side = probe_currents()
+    x_side["i(vcap_c2xp)"] = 0.9 * p_side["i(vcap_c2xp)"]
+    with pytest.raises(ValueError):
+        noise.island(p_side, n_side, x_side, 1e6)
 
 
 def test_island_shares():
-    weights = noise.shares({"feedback": 750e-15, "reference": 1e-12, "island": 4e-12})
-    assert weights == pytest.approx({"share_c2": 0.1875, "share_plate": 0.25, "share_ref": 0.25})
+    weights = noise.shares({"feedback": 750e-15, "extension": 500e-15, "reference": 1e-12, "island": 4e-12})
+    assert weights == pytest.approx({"share_c2": 0.1875, "share_c2x": 0.125, "share_plate": 0.25,
+                                     "share_ref": 0.25})
     with pytest.raises(ValueError):
-        noise.shares({"feedback": 750e-15, "reference": 1e-12, "island": 0.0})
+        noise.shares({"feedback": 750e-15, "extension": 750e-15, "reference": 1e-12, "island": 0.0})
+
+
+def test_floating_charge_of_a_known_plate():
+    # C2X of 750 fF in series with 4 pF of the rest of the island, beside 50 fF of its own
+    celsius = 105.0
+    node = 50e-15 + 750e-15 * 4000e-15 / 4750e-15
+    expected = 750.0 / 800.0 * math.sqrt(2 * noise.BOLTZMANN * (celsius + 273.15) * node)
+    assert noise.floating_charge(750e-15, 50e-15, 4750e-15, celsius) == pytest.approx(expected)
+    # a larger parasitic keeps more of the charge on its own node
+    assert (noise.floating_charge(750e-15, 200e-15, 4750e-15, celsius)
+            < noise.floating_charge(750e-15, 50e-15, 4750e-15, celsius) * 1.3)
+    for bad in ((0.0, 50e-15, 4750e-15, celsius), (750e-15, 0.0, 4750e-15, celsius),
+                (750e-15, 50e-15, 700e-15, celsius), (750e-15, 50e-15, 4750e-15, -300.0)):
+        with pytest.raises(ValueError):
+            noise.floating_charge(*bad)
 
 
 def test_raw_file_round_trip(tmp_path):
     path = tmp_path / noise.SHARES_FILE
-    noise.write_raw(str(path), {"share_c2": 0.1775, "share_plate": 0.2386, "share_ref": 0.2385})
+    values = {"share_c2": 0.1775, "share_c2x": 0.1501, "share_plate": 0.2386, "share_ref": 0.2385}
+    noise.write_raw(str(path), values)
     text = path.read_text().splitlines()
-    assert text[4] == "No. Variables: 3" and text[-3].startswith("0\t")
-    assert noise.read_raw(str(path), noise.SHARES) == {"share_c2": 0.1775, "share_plate": 0.2386,
-                                                     "share_ref": 0.2385}
+    assert text[4] == "No. Variables: 4" and text[-4].startswith("0\t")
+    assert noise.read_raw(str(path), noise.SHARES) == values
 
 
 @pytest.mark.parametrize("text", ["", "Variables:\n\t0\tshare_c2\tnotype\nValues:\n",
@@ -627,28 +748,49 @@ def test_raw_file_garbled(tmp_path, text):
         noise.read_raw(str(path), ["share_c2"])
 
 
-def noise_run(folder, reset_vrms=7.4e-5, transfer_vrms=2.2e-4, vr=0.9, shares=True, **parts):
-    p_side, n_side = probe_currents(**parts)
+def noise_run(folder, reset_vrms=7.4e-5, transfer_vrms=2.2e-4, vr=0.9, high=False, shares=True, **parts):
+    p_side, n_side, x_side = probe_currents(**parts)
     write_complex_point(folder / noise.P_SIDE_FILE, 1e6, p_side)
     write_complex_point(folder / noise.N_SIDE_FILE, 1e6, n_side)
-    write_wrdata(folder / noise.TRAN_FILE, "time", {"time": [0.0, 7e-6], "v(vr2)": [0.0, vr]})
+    write_complex_point(folder / noise.X_FILE, 1e6, x_side)
+    write_wrdata(folder / noise.TRAN_FILE, "time", {"time": [0.0, 7e-6], "v(vr2)": [0.0, vr],
+                                                    "v(vdd)": [0.0, 1.8],
+                                                    "v(range2)": [0.0, 1.8 if high else 0.0]})
     (folder / noise.RESET_FILE).write_text(f"onoise_total inoise_total\n{reset_vrms:.10e} 1.0e-3\n")
     (folder / noise.TRANSFER_FILE).write_text(f"onoise_total inoise_total\n{transfer_vrms:.10e} 2.0e-3\n")
     if shares:
         noise.write_raw(str(folder / noise.SHARES_FILE),
-                        noise.shares(noise.island(p_side, n_side, 1e6)))
+                        noise.shares(noise.island(p_side, n_side, x_side, 1e6)))
 
 
-def test_noise_breakdown_of_a_known_run(tmp_path):
+ISLAND_FF = 3550 + 10 + 360 + 21 + 1000 + 1000 + 20
+
+
+def test_noise_breakdown_of_a_known_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
     noise_run(tmp_path)
     terms = noise.breakdown(str(tmp_path))
-    island = (2800 + 10 + 360 + 21 + 1000 + 1000 + 20) * 1e-15
+    island = ISLAND_FF * 1e-15
     sensitivity = 2 * 0.9 / 745e-15
     assert terms["reset"] == pytest.approx(1e15 * island * 7.4e-5 / 745e-15 / sensitivity)
     assert terms["transfer"] == pytest.approx(1e15 * 2.2e-4 / sensitivity)
-    # halving vr doubles both terms
+    charge = noise.floating_charge(750e-15, 77e-15, island, 105.0)
+    assert terms["floating"] == pytest.approx(1e15 * charge / (2 * 0.9))
+    # halving vr doubles every term
     noise_run(tmp_path, vr=0.45)
     assert noise.breakdown(str(tmp_path))["transfer"] == pytest.approx(2 * terms["transfer"])
+    assert noise.breakdown(str(tmp_path))["floating"] == pytest.approx(2 * terms["floating"])
+
+
+def test_noise_high_range_doubles_the_transfer_part_and_drops_the_floating_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    noise_run(tmp_path)
+    low = noise.breakdown(str(tmp_path))
+    noise_run(tmp_path, high=True)
+    high = noise.breakdown(str(tmp_path))
+    assert high["transfer"] == pytest.approx(low["transfer"] * (745 + 750) / 745)
+    assert high["reset"] == pytest.approx(low["reset"])
+    assert "floating" not in high
 
 
 def test_noise_post_prints_the_island_and_noise_figures(tmp_path, monkeypatch, capsys):
@@ -658,12 +800,15 @@ def test_noise_post_prints_the_island_and_noise_figures(tmp_path, monkeypatch, c
     noise.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["c2_ff"]) == pytest.approx(745.0)
+    assert float(printed["c2x_ff"]) == pytest.approx(750.0)
     assert float(printed["cref_ff"]) == pytest.approx(999.0)
     assert float(printed["island_amplifier_ff"]) == pytest.approx(360.0)
     assert float(printed["island_switch_ff"]) == pytest.approx(21.0)
-    assert float(printed["island_ff"]) == pytest.approx(5211.0)
+    assert float(printed["island_ff"]) == pytest.approx(ISLAND_FF)
+    assert float(printed["c2x_plate_ff"]) == pytest.approx(77.0)
     terms = noise.breakdown(str(tmp_path))
-    assert float(printed["noise_ff"]) == pytest.approx(math.hypot(terms["reset"], terms["transfer"]), rel=1e-5)
+    total = math.sqrt(terms["reset"] ** 2 + terms["transfer"] ** 2 + terms["floating"] ** 2)
+    assert float(printed["noise_ff"]) == pytest.approx(total, rel=1e-5)
 
 
 def test_noise_island_step_writes_the_shares(tmp_path, monkeypatch, capsys):
@@ -672,16 +817,21 @@ def test_noise_island_step_writes_the_shares(tmp_path, monkeypatch, capsys):
     noise.island_main()
     assert " = " not in capsys.readouterr().out
     applied = noise.read_raw(str(tmp_path / noise.SHARES_FILE), noise.SHARES)
-    assert applied["share_c2"] == pytest.approx(745.0 / 5211.0)
+    assert applied["share_c2"] == pytest.approx(745.0 / ISLAND_FF)
+    assert applied["share_c2x"] == pytest.approx(750.0 / ISLAND_FF)
 
 
-@pytest.mark.parametrize("damage", ["no shares", "stale shares", "two points", "no reset"])
+@pytest.mark.parametrize("damage", ["no shares", "stale shares", "two points", "no reset", "no range"])
 def test_noise_post_fails_on_a_bad_run(tmp_path, monkeypatch, damage):
     noise_run(tmp_path)
     if damage == "no shares":
         (tmp_path / noise.SHARES_FILE).unlink()
+    elif damage == "no range":
+        write_wrdata(tmp_path / noise.TRAN_FILE, "time", {"time": [0.0, 7e-6], "v(vr2)": [0.0, 0.9],
+                                                          "v(vdd)": [0.0, 1.8]})
     elif damage == "stale shares":
-        noise.write_raw(str(tmp_path / noise.SHARES_FILE), {"share_c2": 0.2, "share_plate": 0.2, "share_ref": 0.2})
+        noise.write_raw(str(tmp_path / noise.SHARES_FILE), {"share_c2": 0.2, "share_c2x": 0.2,
+                                                           "share_plate": 0.2, "share_ref": 0.2})
     elif damage == "two points":
         path = tmp_path / noise.RESET_FILE
         path.write_text(path.read_text() + "1e-5 1e-3\n")
