@@ -6,10 +6,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,build/layout/%.mag,$(LAYOUT_SCRIPTS))
 
-.PHONY: channel test model-test rows signoff layout capm-check crossings datasheet clean
+.PHONY: channel test model-test rows signoff layout capm-check crossings stator-offset datasheet clean
 
-# the channel at the typical corner
-channel:
+# the channel at the typical corner, on the drawn cells
+channel: layout
 	signoff sim $(CONFIG) channel --corner tt
 
 # measurement tests and the model's testbench
@@ -42,6 +42,15 @@ crossings: layout
 	$(PYTHON) crossings/table.py build/signoff/crossings/spec doc/crossings.rst \
 	  "$$(git describe --always --dirty)"
 
+# offset at dC = 0 with unequal stator parasitics, outside CI
+# A missed row makes signoff sim exit 1; the table is written either way.
+stator-offset: layout
+	signoff sim $(CONFIG) offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+	  --at stator_split=0,0.1p,0.2p -j $(JOBS) --out build/signoff/stator; \
+	  echo "stator-offset: signoff sim exited $$?"
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/stator_offset.py build/signoff/stator/spec doc/stator_offset.rst \
+	  "$$(git describe --always --dirty)"
+
 # MIM clearance of every drawn cell, on the GDS that Magic writes
 LAYOUT_GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 capm-check: $(LAYOUT_GDS)
@@ -69,7 +78,7 @@ rows:
 	$(PYTHON) doc/rows.py $(SIGNOFF_RUNS) doc/datasheet.md "$(RUN_LABEL)"
 
 # the whole sign-off
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
