@@ -1,4 +1,4 @@
-"""C2 and Cref of the cap_array."""
+"""C2, C2X and Cref of the cap_array."""
 
 import os
 
@@ -11,6 +11,8 @@ CAPACITORS = [
     ("c2n_ff", "i(vsense_gn_a)", 750.0),
     ("crefp_ff", "i(vsense_gp_b)", 1000.0),
     ("crefn_ff", "i(vsense_gn_b)", 1000.0),
+    ("c2xp_ff", "i(vsense_gp_x)", 750.0),
+    ("c2xn_ff", "i(vsense_gn_x)", 750.0),
 ]
 
 

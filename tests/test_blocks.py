@@ -143,20 +143,45 @@ def test_capacitor_error_is_the_worst_in_both_orders():
         cap_values.error_max_pct([750.0], [750.0, 1000.0])
 
 
-def test_cap_values_command(tmp_path, monkeypatch, capsys):
+CAP_AMMETERS = ("i(vsense_gp_a)", "i(vsense_gn_a)", "i(vsense_gp_b)", "i(vsense_gn_b)",
+                "i(vsense_gp_x)", "i(vsense_gn_x)")
+
+
+def _cap_columns(values_ff):
     omega = 2j * math.pi * 1e6
-    columns = {"i(vsense_gp_a)": [omega * 750e-15], "i(vsense_gn_a)": [omega * 742.5e-15],
-               "i(vsense_gp_b)": [omega * 1000e-15], "i(vsense_gn_b)": [omega * 1005e-15]}
+    return {name: [omega * value * 1e-15] for name, value in zip(CAP_AMMETERS, values_ff)}
+
+
+def test_cap_values_command(tmp_path, monkeypatch, capsys):
+    columns = _cap_columns([750.0, 742.5, 1000.0, 1005.0, 751.5, 749.25])
     write_wrdata(tmp_path / "cap_values.txt", ("frequency", [1e6]), columns)
     run_main(cap_values, tmp_path, monkeypatch)
     figures = printed(capsys)
     assert figures["c2n_ff"] == [pytest.approx(742.5, rel=1e-5)]
     assert figures["crefn_ff"] == [pytest.approx(1005.0, rel=1e-5)]
+    assert figures["c2xp_ff"] == [pytest.approx(751.5, rel=1e-5)]
+    assert figures["c2xn_ff"] == [pytest.approx(749.25, rel=1e-5)]
     assert figures["err_max_pct"] == [pytest.approx(1.0, rel=1e-4)]
 
 
+@pytest.mark.parametrize("worst", [4, 5])
+def test_cap_values_judges_c2x_against_750_ff(worst, tmp_path, monkeypatch, capsys):
+    values = [750.0, 750.0, 1000.0, 1000.0, 750.0, 750.0]
+    values[worst] = 765.0
+    write_wrdata(tmp_path / "cap_values.txt", ("frequency", [1e6]), _cap_columns(values))
+    run_main(cap_values, tmp_path, monkeypatch)
+    assert printed(capsys)["err_max_pct"] == [pytest.approx(2.0, rel=1e-4)]
+
+
+def test_cap_values_command_fails_without_the_c2x_ammeters(tmp_path, monkeypatch):
+    columns = _cap_columns([750.0, 750.0, 1000.0, 1000.0])
+    write_wrdata(tmp_path / "cap_values.txt", ("frequency", [1e6]), columns)
+    with pytest.raises(SystemExit):
+        run_main(cap_values, tmp_path, monkeypatch)
+
+
 def test_cap_values_command_fails_on_a_real_current(tmp_path, monkeypatch):
-    columns = {name: [4.7e-6] for name in ("i(vsense_gp_a)", "i(vsense_gn_a)", "i(vsense_gp_b)", "i(vsense_gn_b)")}
+    columns = {name: [4.7e-6] for name in CAP_AMMETERS}
     write_wrdata(tmp_path / "cap_values.txt", ("frequency", [1e6]), columns)
     with pytest.raises(SystemExit):
         run_main(cap_values, tmp_path, monkeypatch)
