@@ -65,6 +65,31 @@ def swing_gain(vod, vid):
     return gain
 
 
+def cubic_fit(vod, vid):
+    """Linear gain and cubic term of an OTA's static transfer, from its swing sweep.
+
+    The input needed for each output level is fitted as
+    vid = b0 + vod/A + b2*vod^2 + a3*vod^3. The offset and the square term are
+    fitted so that they do not bias A and a3, and the model keeps only the odd
+    terms, because the even ones cancel in a differential output. A positive
+    a3 is a gain that falls with the swing.
+    """
+    if len(vod) != len(vid) or len(vod) < 5:
+        raise ValueError("need at least five output levels")
+    levels = numpy.asarray(vod, dtype=float)
+    inputs = numpy.asarray(vid, dtype=float)
+    if not (numpy.all(numpy.isfinite(levels)) and numpy.all(numpy.isfinite(inputs))):
+        raise ValueError("an output level or input is not finite")
+    if len(set(vod)) < 5:
+        raise ValueError("need five different output levels")
+    cubic, square, linear, offset = numpy.polyfit(levels, inputs, 3)
+    if linear <= 0:
+        raise ValueError(f"linear term {linear:.4g} V/V has the wrong sign")
+    residual = inputs - numpy.polyval([cubic, square, linear, offset], levels)
+    return {"gain": 1 / linear, "cubic_per_v2": float(cubic), "square_per_v": float(square),
+            "offset_v": float(offset), "residual_v": float(numpy.sqrt(numpy.mean(residual ** 2)))}
+
+
 def unity_gain_hz(frequency, gain):
     """First frequency at which |gain| falls through 1, interpolated on log scales."""
     if len(frequency) != len(gain) or len(frequency) < 2:
@@ -79,6 +104,17 @@ def unity_gain_hz(frequency, gain):
             share = math.log10(m0) / (math.log10(m0) - math.log10(m1))
             return 10 ** (math.log10(frequency[k]) + share * math.log10(frequency[k + 1] / frequency[k]))
     raise ValueError("the gain never falls through 1 in the sweep")
+
+
+def floating_plate_ff(plate_ff, node_ff):
+    """Capacitance that a plate adds to a virtual ground while its far node floats.
+
+    node_ff is the whole capacitance of the far node, the plate included, so
+    the plate acts in series with the rest of that node.
+    """
+    if not 0 < plate_ff < node_ff:
+        raise ValueError("the plate must be positive and below its node's total")
+    return plate_ff * (node_ff - plate_ff) / node_ff
 
 
 def pedestal_v(charge_p, charge_n, feedback_ff):
@@ -171,6 +207,34 @@ def sndr_db(samples, cycles):
     if rest <= 0:
         raise ValueError("the record has no noise or distortion to measure")
     return 10 * math.log10(signal / rest)
+
+
+def harmonic_bins(cycles, length, highest):
+    """Bins of harmonics 2 to highest of a tone in bin cycles, folded into the first Nyquist zone."""
+    if highest < 2 or not 0 < cycles < length // 2:
+        raise ValueError("need a tone inside the spectrum and at least the second harmonic")
+    bins = []
+    for order in range(2, highest + 1):
+        folded = order * cycles % length
+        folded = min(folded, length - folded)
+        if folded in (0, cycles):
+            raise ValueError(f"harmonic {order} folds onto DC or the tone")
+        bins.append(folded)
+    return bins
+
+
+def thd_db(samples, cycles, highest=5):
+    """Total harmonic distortion of a coherent record, harmonics 2 to highest, against the tone."""
+    power = power_spectrum(samples)
+    if not 0 < cycles < len(power) - 1:
+        raise ValueError(f"signal bin {cycles} lies outside the spectrum")
+    signal = power[cycles]
+    if signal <= 0:
+        raise ValueError("no signal in its bin")
+    harmonics = sum(power[k] for k in set(harmonic_bins(cycles, len(samples), highest)))
+    if harmonics <= 0:
+        raise ValueError("the harmonic bins are empty")
+    return 10 * math.log10(harmonics / signal)
 
 
 def spectrum_dbfs(samples, rate_hz, full_scale_v):

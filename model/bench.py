@@ -17,15 +17,28 @@ SOURCES = [os.path.join(ROOT, "model", "charge_amplifier.sv"),
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 FULL_SCALE_FF = 200.0
-AC_FREQUENCY_HZ = 1e6
-CLOCK_HZ = 500e3
-GAP_NS = 30.0
-STROBE_LEAD_NS = 6.0
-SINE_FF = 180.0
+SINE_SHARE = 0.9
 SINE_HZ = 1e3
 AVERAGE = 16
 RECORD = 4096
+HARMONICS = 5
+SWING_POINTS = 21
 SEED = 1
+
+# run parameters that signoff may set, with the benches' defaults
+RUN_DEFAULTS = {"range": 0.0, "period": 2e-6, "ibias": 10e-6}
+PERIODS = (2e-6, 8e-6)
+
+# p2 starts at most a gap after p1 falls and the strobe leads its end by at
+# most the strobe lead, the upper limits of the gap_p1_p2 and strobe_lead rows
+NONOVERLAP_NS = 30.0
+STROBE_LEAD_NS = 6.0
+
+# The floating C2X nodes' two readings of the low-range island must agree.
+FLOAT_TOLERANCE_FF = 0.5
+
+# SPICE scale suffixes
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class BenchError(Exception):
@@ -37,6 +50,80 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
+
+
+def spice_number(text):
+    """A number as SPICE writes it, with an optional scale suffix (2u, 10meg, 1.0)."""
+    match = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?\s*",
+                         str(text), re.IGNORECASE)
+    if not match:
+        raise BenchError(f"'{text}' is not a number")
+    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise BenchError(f"'{text}' is not finite")
+    return value
+
+
+def header_parameters(header):
+    """The header's .param lines, in order, and the value that each name gets last."""
+    lines = []
+    values = {}
+    with open(header, encoding="utf-8") as handle:
+        for line in handle:
+            if not re.match(r"\s*\.param\s", line, re.IGNORECASE):
+                continue
+            pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line)
+            if not pairs:
+                raise BenchError(f"{header}: unreadable line '{line.strip()}'")
+            lines.append(line.strip())
+            values.update((name.lower(), value) for name, value in pairs)
+    return lines, values
+
+
+def run_conditions(environ, values):
+    """Range, clock period and bias of the run, from the environment and the header.
+
+    signoff sets each one that a row or corner gives both as SIGNOFF_NAME and
+    as a .param line of the header, and the two must agree. One that is set
+    nowhere keeps the benches' default.
+    """
+    conditions = {}
+    for name, default in RUN_DEFAULTS.items():
+        setting = environ.get(f"SIGNOFF_{name.upper()}") or None
+        line = values.get(name)
+        if (setting is None) != (line is None):
+            raise BenchError(f"{name} is set in the {'environment' if line is None else 'header'} alone")
+        if setting is None:
+            conditions[name] = default
+            continue
+        conditions[name] = spice_number(setting)
+        if spice_number(line) != conditions[name]:
+            raise BenchError(f"{name} is {setting} in the environment and {line} in the header")
+    if conditions["range"] not in (0.0, 1.0):
+        raise BenchError(f"range {conditions['range']:g} is neither 0 nor 1")
+    if not PERIODS[0] * (1 - 1e-9) <= conditions["period"] <= PERIODS[1] * (1 + 1e-9):
+        raise BenchError(f"a clock period of {conditions['period']:g} s is outside "
+                         f"{PERIODS[0]:g} s to {PERIODS[1]:g} s")
+    if conditions["ibias"] <= 0:
+        raise BenchError(f"ibias {conditions['ibias']:g} A must be positive")
+    return conditions
+
+
+def deck_text(body, header, netlist, parameters):
+    """A deck of the header, the netlist and the body, with the run's parameters after the body.
+
+    A deck sets its own defaults (.param range=0), which would override the
+    header's if they came last, so the header's .param lines are repeated
+    ahead of the body's .end.
+    """
+    title, rest = body.split("\n", 1) if "\n" in body else (body, "")
+    lines = rest.splitlines()
+    ends = [k for k, line in enumerate(lines) if re.fullmatch(r"\s*\.end\s*", line, re.IGNORECASE)]
+    if not ends:
+        raise BenchError(f"deck '{title}' has no .end line")
+    last = ends[-1]
+    lines[last:last] = ["* the run's parameters, after the deck's own"] + list(parameters)
+    return f"{title}\n.include {header}\n.include {netlist}\n" + "\n".join(lines) + "\n"
 
 
 def listed_cells(netlist):
@@ -68,15 +155,16 @@ def expand(path, cells):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, source, folder, header, netlist, cells, replace=None):
+def run_deck(name, source, folder, header, netlist, cells, parameters, replace=None):
     """Write a deck with the corner's header and netlist, run ngspice on it, return its log."""
     body = expand(source, cells)
     for key, value in (replace or {}).items():
+        if key not in body:
+            raise BenchError(f"{source} has no {key}")
         body = body.replace(key, value)
-    title, rest = body.split("\n", 1)
     deck = os.path.join(folder, f"{name}.spice")
     with open(deck, "w", encoding="utf-8") as handle:
-        handle.write(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+        handle.write(deck_text(body, header, netlist, parameters))
     log = os.path.join(folder, f"{name}.log")
     print(f"model: running {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
@@ -97,8 +185,14 @@ def ac_current(folder, file_name, vector):
     return data["frequency"][0], data[vector][0]
 
 
-def capacitances(folder, vr):
-    """C2, Cref, the plate, beta and the input common-mode step from the capacitance run."""
+def capacitances(folder, vr, high_range):
+    """C2, C2X, Cref, the plate, beta and the input common-mode step of one range.
+
+    In the high range C2X joins C2 in p2, so its outer nodes are at the
+    outputs and it adds the whole of itself to the island. In the low range
+    the outer nodes float, and C2X adds only its series combination with the
+    rest of each node.
+    """
     def driven(file_name, vector, drive=1.0):
         frequency, current = ac_current(folder, file_name, vector)
         return model.capacitance_ff(current, drive, frequency, driven=True)
@@ -107,20 +201,41 @@ def capacitances(folder, vr):
         frequency, current = ac_current(folder, file_name, vector)
         return model.capacitance_ff(current, drive, frequency, driven=False)
 
-    # C2 plates in antiphase: C2 less the coupling of the far plate
+    # plates in antiphase: each capacitor less the coupling of its far plate
     feedback = (coupled("cap_feedback.txt", "i(vvgp)") + coupled("cap_feedback.txt", "i(vvgn)", -1.0)) / 2
+    extension = (coupled("cap_feedback_x.txt", "i(vvgp)") + coupled("cap_feedback_x.txt", "i(vvgn)", -1.0)) / 2
+    extension_node = driven("cap_feedback_x.txt", "i(vc2xp)")
     reference = (coupled("cap_reference.txt", "i(vvgp)") + coupled("cap_reference.txt", "i(vvgn)")) / 2
     plate = (coupled("cap_plate.txt", "i(vsensor_p)") + coupled("cap_plate.txt", "i(vsensor_n)")) / 2
+
+    # island totals with the C2X nodes held and floating
     parts = ["i(vvgp)", "i(vota_inp)", "i(vsw_b)", "i(vsensor_p)"]
-    common = sum(driven("cap_common.txt", part) for part in parts)
-    island = sum(driven("cap_differential.txt", part) for part in parts)
+    common_held = sum(driven("cap_common.txt", part) for part in parts)
+    island_held = sum(driven("cap_differential.txt", part) for part in parts)
+    common_float = sum(driven("cap_common_float.txt", part) for part in parts)
+    island_float = sum(driven("cap_differential_float.txt", part) for part in parts)
+
+    # the floating runs must lose what the series combination predicts
+    floating = model.floating_plate_ff(extension, extension_node)
+    lost = island_held - island_float
+    if abs(lost - (extension - floating)) > FLOAT_TOLERANCE_FF:
+        raise BenchError(f"floating C2X nodes took {lost:.4g} fF off the island, "
+                         f"the series combination predicts {extension - floating:.4g} fF")
+
+    total = feedback + extension if high_range else feedback
+    island = island_held if high_range else island_float
+    common = common_held if high_range else common_float
     return {
         "c2_ff": feedback,
+        "c2x_ff": extension,
+        "c2x_node_ff": extension_node - extension,
+        "c2x_island_ff": extension if high_range else floating,
+        "feedback_ff": total,
         "cref_ff": reference,
         "plate_ff": plate,
         "island_common_ff": common,
         "island_ff": island,
-        "beta": model.feedback_factor(feedback, island),
+        "beta": model.feedback_factor(total, island),
         "dvicm_v": model.input_step_v(plate, reference, common, vr),
     }
 
@@ -132,8 +247,12 @@ def amplifier(folder):
     vid = [p - n for p, n in zip(swing["v(inp)"], swing["v(inn)"])]
     ac = wave.read_wrdata(os.path.join(folder, "ota_gain.txt"), ["frequency", "v(outp)", "v(outn)"])
     gain = [p - n for p, n in zip(ac["v(outp)"], ac["v(outn)"])]
+    fit = model.cubic_fit(vod, vid)
     return {
-        "a_dc": model.swing_gain(vod, vid),
+        "a_dc": fit["gain"],
+        "a3_per_v2": fit["cubic_per_v2"],
+        "fit_residual_v": fit["residual_v"],
+        "a_fs": model.swing_gain(vod, vid),
         "a_small": abs(gain[0]),
         "gbw_hz": model.unity_gain_hz(ac["frequency"], gain),
     }
@@ -157,7 +276,7 @@ def noise_estimate(folder):
     return total
 
 
-def transistor_gain(folder, vdd):
+def transistor_gain(folder, vdd, full_scale_ff):
     """Sensitivity of the transistor channel from the fourth and eighth samples."""
     data = wave.read_wrdata(os.path.join(folder, "channel_wave.txt"),
                             ["time", "v(outp)", "v(outn)", "v(sample)"])
@@ -165,7 +284,7 @@ def transistor_gain(folder, vdd):
     samples = model.strobe_samples(data["time"], vod, data["v(sample)"], vdd / 2)
     if len(samples) < 8:
         raise BenchError(f"the channel gave {len(samples)} samples, expected 8")
-    return sensitivity_mv_ff([FULL_SCALE_FF, -FULL_SCALE_FF], [samples[3], samples[7]]), samples
+    return sensitivity_mv_ff([full_scale_ff, -full_scale_ff], [samples[3], samples[7]]), samples
 
 
 def run_model(folder, parameters, stimulus, name):
@@ -197,61 +316,85 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     vr = float(environment("SIGNOFF_VR"))
     cells = listed_cells(netlist)
+    parameters, values = header_parameters(header)
+    run = run_conditions(os.environ, values)
+    high_range = run["range"] == 1.0
+    full_scale = FULL_SCALE_FF * (2 if high_range else 1)
     with open(os.path.join(folder, ".spiceinit"), "w", encoding="utf-8") as handle:
         handle.write(SPICEINIT)
     print(f"model: corner {corner}; cells from the sign-off netlist: {', '.join(sorted(cells))}")
+    print(f"model: range {run['range']:g} (full scale {full_scale:g} fF), period {run['period']:g} s, "
+          f"ibias {run['ibias']:g} A")
+
+    def simulate(name, source, replace=None):
+        return run_deck(name, source, folder, header, netlist, cells, parameters, replace)
 
     # block runs for the parameters
-    run_deck("capacitance", os.path.join(DECKS, "capacitance.spice"), folder, header, netlist, cells)
-    caps = capacitances(folder, vr)
-    swing = 2 * (vr - caps["dvicm_v"]) * FULL_SCALE_FF / caps["c2_ff"]
-    run_deck("ota", os.path.join(DECKS, "ota.spice"), folder, header, netlist, cells,
-             {"@SWING@": f"{swing:.4f}"})
+    simulate("capacitance", os.path.join(DECKS, "capacitance.spice"))
+    caps = capacitances(folder, vr, high_range)
+    swing = 2 * (vr - caps["dvicm_v"]) * full_scale / caps["feedback_ff"]
+    simulate("ota", os.path.join(DECKS, "ota.spice"),
+             {"@SWING@": f"{swing:.6f}", "@STEP@": f"{2 * swing / (SWING_POINTS - 1):.6f}"})
     amp = amplifier(folder)
-    run_deck("pedestal", os.path.join(DECKS, "pedestal.spice"), folder, header, netlist, cells)
-    vinj = pedestal(folder, vdd, caps["c2_ff"])
-    run_deck("noise", os.path.join(ROOT, "benches", "noise.spice"), folder, header, netlist, cells,
-             {"$ROOT": ROOT})
+    simulate("pedestal", os.path.join(DECKS, "pedestal.spice"))
+    vinj = pedestal(folder, vdd, caps["feedback_ff"])
+    simulate("noise", os.path.join(ROOT, "benches", "noise.spice"), {"$ROOT": ROOT})
     noise_ff = noise_estimate(folder)
 
     # transistor channel at full scale, same corner
-    run_deck("channel", os.path.join(DECKS, "channel.spice"), folder, header, netlist, cells)
-    transistor, channel_samples = transistor_gain(folder, vdd)
+    simulate("channel", os.path.join(DECKS, "channel.spice"))
+    transistor, channel_samples = transistor_gain(folder, vdd, full_scale)
 
     # model at full scale, without noise
-    half_period_ns = 0.5e9 / CLOCK_HZ
-    parameters = {
-        "VR_V": vr, "C2_FF": caps["c2_ff"], "A_DC": amp["a_dc"], "BETA": caps["beta"],
-        "GBW_HZ": amp["gbw_hz"], "T2_NS": half_period_ns - GAP_NS - STROBE_LEAD_NS,
-        "DVICM_V": caps["dvicm_v"], "VINJ_V": vinj, "NOISE_V": 0.0, "SEED": SEED,
+    parameters_model = {
+        "RANGE": int(run["range"]), "VR_V": vr, "C2_FF": caps["c2_ff"], "C2X_FF": caps["c2x_ff"],
+        "A_DC": amp["a_dc"], "A3_PER_V2": amp["a3_per_v2"], "BETA": caps["beta"], "GBW_HZ": amp["gbw_hz"],
+        "PERIOD_NS": 1e9 * run["period"], "NONOVERLAP_NS": NONOVERLAP_NS, "STROBE_LEAD_NS": STROBE_LEAD_NS,
+        "DVICM_V": caps["dvicm_v"], "VINJ_V": vinj, "NOISE_V": 0.0,
+        "SEED": SEED,
     }
-    outputs = run_model(folder, parameters, [FULL_SCALE_FF, -FULL_SCALE_FF], "gain")
-    model_gain = sensitivity_mv_ff([FULL_SCALE_FF, -FULL_SCALE_FF], outputs)
+    outputs = run_model(folder, parameters_model, [full_scale, -full_scale], "gain")
+    model_gain = sensitivity_mv_ff([full_scale, -full_scale], outputs)
 
-    # model on a coherent sine, with noise, averaged
-    rate = CLOCK_HZ / AVERAGE
+    # model on a coherent sine, averaged: distortion alone, then with noise
+    # The harmonics lie near the noise floor of one bin, so THD is taken
+    # from a noiseless record, where only the cubic term puts power in them.
+    clock_hz = 1 / run["period"]
+    rate = clock_hz / AVERAGE
     cycles = model.coherent_cycles(SINE_HZ, rate, RECORD)
     tone = cycles * rate / RECORD
-    stimulus = [SINE_FF * math.sin(2 * math.pi * tone * k / CLOCK_HZ) for k in range(RECORD * AVERAGE)]
-    parameters["NOISE_V"] = model.noise_output_v(noise_ff, model_gain * 1e-3)
-    averaged = model.block_average(run_model(folder, parameters, stimulus, "sine"), AVERAGE)
+    amplitude = SINE_SHARE * full_scale
+    stimulus = [amplitude * math.sin(2 * math.pi * tone * k / clock_hz) for k in range(RECORD * AVERAGE)]
+    clean = model.block_average(run_model(folder, parameters_model, stimulus, "sine_clean"), AVERAGE)
+    thd = model.thd_db(clean, cycles, HARMONICS)
+    parameters_model["NOISE_V"] = model.noise_output_v(noise_ff, model_gain * 1e-3)
+    averaged = model.block_average(run_model(folder, parameters_model, stimulus, "sine"), AVERAGE)
     sndr = model.sndr_db(averaged, cycles)
     with open(os.path.join(folder, "model_sine.txt"), "w", encoding="utf-8") as handle:
         handle.write("vod_v\n" + "".join(f"{value:.12e}\n" for value in averaged))
     with open(os.path.join(folder, "model_record.txt"), "w", encoding="utf-8") as handle:
         handle.write("rate_hz full_scale_v tone_hz cycles\n")
-        handle.write(f"{rate:.9e} {model_gain * 1e-3 * FULL_SCALE_FF:.9e} {tone:.9e} {cycles}\n")
+        handle.write(f"{rate:.9e} {model_gain * 1e-3 * full_scale:.9e} {tone:.9e} {cycles}\n")
 
     print(f"model: view model, parameters from block runs at {corner}; "
           f"transistor reference from the channel at {corner}")
     print(f"model: transistor samples {', '.join(f'{value:.5f}' for value in channel_samples)} V")
-    print(f"model: sine of {SINE_FF:g} fF at {tone:.2f} Hz, {cycles} cycles in {RECORD} averages of {AVERAGE}")
+    print(f"model: swing fit over {SWING_POINTS} levels, residual {1e9 * amp['fit_residual_v']:.3g} nV")
+    print(f"model: sine of {amplitude:g} fF at {tone:.2f} Hz, {cycles} cycles in {RECORD} averages of {AVERAGE}, "
+          f"harmonics 2 to {HARMONICS}")
     figures = {
         "gain_err_pct": model.gain_err_pct(model_gain, transistor),
         "sndr_db": sndr,
+        "thd_db": thd,
         "model_sens_mv_ff": model_gain,
         "transistor_sens_mv_ff": transistor,
+        "range": run["range"],
+        "t2_ns": 0.5e9 * run["period"] - NONOVERLAP_NS - STROBE_LEAD_NS,
         "c2_ff": caps["c2_ff"],
+        "c2x_ff": caps["c2x_ff"],
+        "c2x_node_ff": caps["c2x_node_ff"],
+        "c2x_island_ff": caps["c2x_island_ff"],
+        "feedback_ff": caps["feedback_ff"],
         "cref_ff": caps["cref_ff"],
         "plate_ff": caps["plate_ff"],
         "island_ff": caps["island_ff"],
@@ -259,7 +402,9 @@ def main():
         "beta": caps["beta"],
         "dvicm_mv": 1e3 * caps["dvicm_v"],
         "a_dc_db": 20 * math.log10(amp["a_dc"]),
+        "a_fs_db": 20 * math.log10(amp["a_fs"]),
         "a_small_db": 20 * math.log10(amp["a_small"]),
+        "ota_cubic_per_v2": amp["a3_per_v2"],
         "gbw_mhz": amp["gbw_hz"] / 1e6,
         "vinj_uv": 1e6 * vinj,
         "noise_ff": noise_ff,

@@ -4,17 +4,22 @@
 
 module charge_amplifier_run;
 
+  parameter integer RANGE = 0;
   parameter real VR_V = 0.9;
   parameter real C2_FF = 750.0;
+  parameter real C2X_FF = 750.0;
   parameter real A_DC = 3000.0;
+  parameter real A3_PER_V2 = 0.0;
   parameter real BETA = 0.19;
   parameter real GBW_HZ = 30.0e6;
-  parameter real T2_NS = 964.0;
+  parameter real PERIOD_NS = 2000.0;
+  parameter real NONOVERLAP_NS = 30.0;
+  parameter real STROBE_LEAD_NS = 6.0;
   parameter real DVICM_V = 0.0;
   parameter real VINJ_V = 0.0;
   parameter real NOISE_V = 0.0;
   parameter integer SEED = 1;
-  localparam real HALF_NS = 1000.0;
+  localparam real HALF_NS = PERIOD_NS / 2.0;
 
   logic clk = 1'b1;
   logic en = 1'b0;
@@ -25,9 +30,10 @@ module charge_amplifier_run;
   string stimulus_path, output_path;
   real next_ff;
 
-  charge_amplifier #(.VR_V(VR_V), .C2_FF(C2_FF), .A_DC(A_DC), .BETA(BETA), .GBW_HZ(GBW_HZ),
-                     .T2_NS(T2_NS), .DVICM_V(DVICM_V), .VINJ_V(VINJ_V), .NOISE_V(NOISE_V),
-                     .SEED(SEED)) dut (
+  charge_amplifier #(.RANGE(RANGE), .VR_V(VR_V), .C2_FF(C2_FF), .C2X_FF(C2X_FF), .A_DC(A_DC),
+                     .A3_PER_V2(A3_PER_V2), .BETA(BETA), .GBW_HZ(GBW_HZ), .PERIOD_NS(PERIOD_NS),
+                     .NONOVERLAP_NS(NONOVERLAP_NS), .STROBE_LEAD_NS(STROBE_LEAD_NS),
+                     .DVICM_V(DVICM_V), .VINJ_V(VINJ_V), .NOISE_V(NOISE_V), .SEED(SEED)) dut (
     .clk(clk), .en(en), .delta_c_ff(delta_c_ff), .outp(outp), .outn(outn), .sample(sample));
 
   always #(HALF_NS) clk = ~clk;

@@ -73,6 +73,41 @@ def test_swing_gain_refuses_a_wrong_sign_or_no_span():
         model.swing_gain([0.1], [0.0])
 
 
+LEVELS = [0.05 * k for k in range(-10, 11)]
+
+
+@pytest.mark.parametrize("cubic", [2e-5, -2e-5])
+def test_cubic_fit_known_terms(cubic):
+    vid = [1e-3 + v / 8000 + 3e-6 * v ** 2 + cubic * v ** 3 for v in LEVELS]
+    fit = model.cubic_fit(LEVELS, vid)
+    assert fit["gain"] == pytest.approx(8000, rel=1e-6)
+    assert fit["cubic_per_v2"] == pytest.approx(cubic, rel=1e-6)
+    assert fit["square_per_v"] == pytest.approx(3e-6, rel=1e-6)
+    assert fit["offset_v"] == pytest.approx(1e-3, rel=1e-9)
+    assert fit["residual_v"] < 1e-12
+
+
+def test_cubic_fit_in_either_order():
+    vid = [v / 8000 + 2e-5 * v ** 3 for v in LEVELS]
+    forward = model.cubic_fit(LEVELS, vid)
+    backward = model.cubic_fit(LEVELS[::-1], vid[::-1])
+    assert backward["gain"] == pytest.approx(forward["gain"])
+    assert backward["cubic_per_v2"] == pytest.approx(forward["cubic_per_v2"])
+
+
+def test_cubic_fit_refuses_a_wrong_sign_and_short_or_bad_input():
+    with pytest.raises(ValueError):
+        model.cubic_fit(LEVELS, [-v / 8000 for v in LEVELS])
+    with pytest.raises(ValueError):
+        model.cubic_fit([-0.5, 0, 0.5], [-1e-4, 0, 1e-4])
+    with pytest.raises(ValueError):
+        model.cubic_fit([0.1] * 3 + [0.2, 0.3], [0.0, 0.0, 0.0, 1e-5, 2e-5])
+    with pytest.raises(ValueError):
+        model.cubic_fit(LEVELS, [v / 8000 for v in LEVELS[:-1]] + [math.nan])
+    with pytest.raises(ValueError):
+        model.cubic_fit(LEVELS, [v / 8000 for v in LEVELS[:-1]])
+
+
 def test_unity_gain_of_one_pole():
     frequency = [10 ** (k / 20) for k in range(0, 181)]
     gain = [7000 / complex(1, f / 3000) for f in frequency]
@@ -84,6 +119,21 @@ def test_unity_gain_missing_fails():
         model.unity_gain_hz([1, 10, 100], [100, 50, 20])
     with pytest.raises(ValueError):
         model.unity_gain_hz([10, 1], [100, 0.1])
+
+
+# floating plate
+
+def test_floating_plate_is_the_series_combination():
+    assert model.floating_plate_ff(750, 800) == pytest.approx(750 * 50 / 800)
+    assert model.floating_plate_ff(50, 800) == pytest.approx(model.floating_plate_ff(750, 800))
+    assert model.floating_plate_ff(750, 1500) == pytest.approx(375)
+
+
+def test_floating_plate_refuses_a_node_no_larger_than_its_plate():
+    with pytest.raises(ValueError):
+        model.floating_plate_ff(750, 750)
+    with pytest.raises(ValueError):
+        model.floating_plate_ff(0, 750)
 
 
 # pedestal
@@ -171,6 +221,51 @@ def test_sndr_without_noise_fails():
     samples = [math.sin(2 * math.pi * 31 * k / 1024) for k in range(1024)]
     with pytest.raises(ValueError):
         model.sndr_db(samples, 31)
+
+
+# harmonic distortion
+
+def test_harmonic_bins_fold_into_the_first_zone():
+    assert model.harmonic_bins(131, 4096, 5) == [262, 393, 524, 655]
+    assert model.harmonic_bins(1000, 4096, 5) == [2000, 1096, 96, 904]
+
+
+def test_harmonic_bins_refuse_a_harmonic_on_the_tone_or_dc():
+    with pytest.raises(ValueError):
+        model.harmonic_bins(4, 16, 3)
+    with pytest.raises(ValueError):
+        model.harmonic_bins(4, 16, 4)
+    with pytest.raises(ValueError):
+        model.harmonic_bins(131, 4096, 1)
+
+
+def tone_with(length, cycles, harmonics):
+    return [math.sin(2 * math.pi * cycles * k / length)
+            + sum(level * math.sin(2 * math.pi * order * cycles * k / length + 0.3 * order)
+                  for order, level in harmonics.items()) for k in range(length)]
+
+
+@pytest.mark.parametrize("second, third", [(1e-3, 1e-2), (1e-2, 1e-3)])
+def test_thd_of_known_harmonics(second, third):
+    samples = tone_with(1024, 31, {2: second, 3: third, 7: 0.1})
+    assert model.thd_db(samples, 31, 5) == pytest.approx(10 * math.log10(second ** 2 + third ** 2), abs=1e-6)
+    assert model.thd_db(samples, 31, 7) == pytest.approx(10 * math.log10(second ** 2 + third ** 2 + 0.01),
+                                                         abs=1e-6)
+
+
+def test_thd_counts_a_folded_harmonic():
+    # the third harmonic of bin 401 in 1024 lies at 1203 and folds to 179
+    samples = tone_with(1024, 401, {3: 1e-2})
+    assert model.thd_db(samples, 401, 3) == pytest.approx(-40, abs=1e-6)
+
+
+def test_thd_without_a_signal_fails():
+    with pytest.raises(ValueError):
+        model.thd_db([0.0] * 1024, 31)
+    with pytest.raises(ValueError):
+        model.thd_db(tone_with(1024, 31, {}), 700)
+    with pytest.raises(ValueError):
+        model.thd_db(tone_with(1024, 31, {})[:-1] + [math.nan], 31)
 
 
 def test_spectrum_of_a_full_scale_sine(tmp_path):

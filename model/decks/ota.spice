@@ -1,7 +1,10 @@
-hosta-charge model parameters: OTA gain and bandwidth
+hosta-charge model parameters: OTA gain, bandwidth and swing curve
+
+* rate, bias and range
+.param period=2u ibias=10u range=0
 
 vsupply vdd 0 {vdd}
-ibias vdd ibias 10u
+ibias vdd ibias {ibias}
 vvcm vcm 0 0.9
 ven en 0 {vdd}
 
@@ -29,9 +32,13 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 set wr_singlescale
 set wr_vecnames
 
-* input for each output level, full scale both ways
-dc vod -@SWING@ @SWING@ @SWING@
+* input for each output level over full scale both ways, for the cubic fit
+* The cubic part of the input is a few microvolts, so the sweep converges
+* to far below the header's tolerances.
+option reltol=1e-7 vntol=1e-10 abstol=1e-15
+dc vod -@SWING@ @SWING@ @STEP@
 wrdata ota_swing.txt v(outp) v(outn) v(inp) v(inn)
+option reltol=1e-4 vntol=1e-6 abstol=1e-12
 
 * small-signal gain at vod = 0
 op
