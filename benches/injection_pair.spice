@@ -4,6 +4,7 @@
 * and the skew that the reset switches see. {vos} is a static offset between
 * the two drives, which a deck sets.
 .include ../spice/phase_generator.spice
+.include ../spice/charge_amplifier.spice
 
 * supplies and clock
 * The clock rises at 0.5 us and 1.5 us, so the switches close twice. The
@@ -15,7 +16,10 @@ vclk clk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 ven en_src 0 {vdd}
 rclk clk_src clk 50
 ren en_src en 1k
-xphase clk en p1 p1b p1e p1eb p2 p2b sample vdd 0 phase_generator
+vrange range_src 0 0
+rrange range_src range 1k
+xphase clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb sample vdd 0 phase_generator
+xclock_lines p1 p1b p1e p1eb p2 p2b p2x p2xb sample 0 clock_lines
 
 * OTA outputs
 * An OTA output is 11.4 Meg in parallel with 52 fF: the magnitude of its
@@ -45,23 +49,26 @@ xreset_p a_p b_p p1e p1eb vdd 0 tg_switch
 xreset_n a_n b_n p1e p1eb vdd 0 tg_switch
 
 * input nodes
-* Each island holds what an OTA input carries in the channel: C2 of 750 fF,
-* the sensor plate, Cref and the stator parasitic of 1 pF each, and 250 fF
-* for the OTA input and its wire, 4.0 pF in all. The OTA input is 233 fF at
-* 1 MHz in an .ac run of the ota schematic at tt with its outputs held.
-* vsense carries every charge that the switch moves into it.
+* Each island holds what an OTA input carries in p1 of either range, since
+* C2X is reset to vcm with C2: C2 and C2X of 750 fF each, the sensor plate,
+* Cref and the stator parasitic of 1 pF each, and 250 fF for the OTA input
+* and its wire, 4.75 pF in all. The OTA input is 233 fF at 1 MHz in an .ac
+* run of the ota schematic at tt with its outputs held. vsense carries every
+* charge that the switch moves into it.
 vsense_p b_p island_p 0
 xisland_p1 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-xisland_p2 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xisland_p2 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 xisland_p3 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_p4 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xisland_p5 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xisland_p5 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xisland_p6 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 vsense_n b_n island_n 0
 xisland_n1 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-xisland_n2 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xisland_n2 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
 xisland_n3 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_n4 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xisland_n5 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xisland_n5 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xisland_n6 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * The switches are off at the operating point, which leaves the islands
 * floating, so they start at their drives.

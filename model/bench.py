@@ -269,11 +269,8 @@ def pedestal(folder, vdd, feedback_ff):
 
 
 def noise_estimate(folder):
-    """Input-referred noise per sample, fF of dC, from the noise run."""
-    run = noise.read_run(folder)
-    total, _, _ = noise.noise_ff(run["reset_vrms"], run["island"], run["feedback"],
-                                 run["transfer_vrms"], run["sensitivity"])
-    return total
+    """Input-referred noise per sample, fF of dC, from the noise run at the run's temperature."""
+    return noise.terms(noise.read_run(folder, noise.run_temperature()))["total"]
 
 
 def transistor_gain(folder, vdd, full_scale_ff):
