@@ -1,4 +1,5 @@
 * phase_generator timing and supply current
+.include ../spice/charge_amplifier.spice
 
 * Drive supply, clock, enable and range
 .param range=0
@@ -26,10 +27,16 @@ xhold_p vcm c2p p1 p1b vdd 0 tg_switch
 xhold_n vcm c2n p1 p1b vdd 0 tg_switch
 xtransfer_p vcm c2p p2 p2b vdd 0 tg_switch
 xtransfer_n vcm c2n p2 p2b vdd 0 tg_switch
+xhold_xp vcm c2xp p1 p1b vdd 0 tg_switch
+xhold_xn vcm c2xn p1 p1b vdd 0 tg_switch
+xtransfer_xp vcm c2xp p2x p2xb vdd 0 tg_switch
+xtransfer_xn vcm c2xn p2x p2xb vdd 0 tg_switch
 cstp stp 0 4p
 cstn stn 0 4p
 cc2p c2p 0 0.75p
 cc2n c2n 0 0.75p
+cc2xp c2xp 0 0.75p
+cc2xn c2xn 0 0.75p
 xcmfb vcm vcm cmfb vcm vbcm p1 p1b p2 p2b vdd 0 sc_cmfb
 ccmfb cmfb 0 0.16p
 xdrive_mass p1b mass vr vdd 0 excitation_driver
@@ -38,19 +45,25 @@ cmass mass 0 2p
 cref ref 0 2p
 xload_p2e p2e 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-.ic v(stp)=0.9 v(stn)=0.9 v(c2p)=0.9 v(c2n)=0.9 v(cmfb)=0.7
+* Add the wire loads that the channel puts on each clock line
+xlines p1 p1b p1e p1eb p2 p2b p2x p2xb p2e 0 clock_lines
+
+.ic v(stp)=0.9 v(stn)=0.9 v(c2p)=0.9 v(c2n)=0.9 v(c2xp)=0.9 v(c2xn)=0.9 v(cmfb)=0.7
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save p1 p1b p1e p1eb p2 p2b p2e vdd i(vsense)
+save p1 p1b p1e p1eb p2 p2b p2x p2xb p2e range vdd i(vsense)
 
-* Limit the step to 20 ns as the channel benches do, so that the run cost shows the block's own edges
+* Tighten reltol for this run alone, because at 1e-4 a pair's alignment moved by up to 14 ps with
+* the step sequence, against a limit of 50 ps. Limit the step to 20 ns as the channel benches do,
+* so that the run cost shows the block's own edges.
+option reltol=1e-5
 tran 0.05n 6.6u 0 20n
 rusage trantime
 
-* Write the phases, the supply and its current
-wrdata phase.txt v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2e) v(vdd) i(vsense)
+* Write the phases, the range pin, the supply and its current
+wrdata phase.txt v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) v(p2x) v(p2xb) v(p2e) v(range) v(vdd) i(vsense)
 .endc
 .end

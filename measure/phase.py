@@ -5,7 +5,8 @@ import os
 from measure import wave
 from measure.table import main_guard, report, run_folder
 
-PHASES = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e"]
+PHASES = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2x", "p2xb", "p2e"]
+RANGE_PHASES = ["p2x", "p2xb"]
 HOLD_START_S = 0.2e-6
 HOLD_STOP_S = 1.95e-6
 CYCLE_START_S = 2.5e-6
@@ -20,27 +21,51 @@ COMPLEMENTS = [
     ("t_p2b_fall", "t_p2_rise"),
     ("t_p2b_rise", "t_p2_fall"),
 ]
+RANGE_COMPLEMENTS = [
+    ("t_p2xb_fall", "t_p2x_rise"),
+    ("t_p2xb_rise", "t_p2x_fall"),
+]
 
 
 def hold_levels(time, phases, start, stop):
-    """Lowest p1 and p1e and highest p2 and p2e while en is low."""
+    """Lowest p1 and p1e and highest p2, p2x and p2e while en is low."""
     return {"hold_p1": wave.peak(time, phases["p1"], start, stop)[0],
             "hold_p1e": wave.peak(time, phases["p1e"], start, stop)[0],
             "hold_p2": wave.peak(time, phases["p2"], start, stop)[1],
+            "hold_p2x": wave.peak(time, phases["p2x"], start, stop)[1],
             "hold_p2e": wave.peak(time, phases["p2e"], start, stop)[1]}
 
 
 def hold_ok(levels, vdd):
-    """1 if p1 and p1e stay above 90 % of vdd and p2 and p2e below 10 %, else 0."""
+    """1 if p1 and p1e stay above 90 % of vdd and p2, p2x and p2e below 10 %, else 0."""
     high = min(levels["hold_p1"], levels["hold_p1e"]) > 0.9 * vdd
-    low = max(levels["hold_p2"], levels["hold_p2e"]) < 0.1 * vdd
+    low = max(levels["hold_p2"], levels["hold_p2x"], levels["hold_p2e"]) < 0.1 * vdd
     return 1 if high and low else 0
 
 
+def range_high(time, level, vdd):
+    """True if the range pin stays above 90 % of vdd over the run, False if below 10 %.
+
+    A pin between the two, or one that moves across either bound, is an error,
+    because the bench holds range static.
+    """
+    low, high = wave.peak(time, level, time[0], time[-1])
+    if low > 0.9 * vdd:
+        return True
+    if high < 0.1 * vdd:
+        return False
+    raise ValueError(f"range pin between {low:g} V and {high:g} V is neither high nor low")
+
+
+def switching(high):
+    """Names of the phases that switch, with p2x and p2xb only in the high range."""
+    return [name for name in PHASES if high or name not in RANGE_PHASES]
+
+
 def phase_crossings(time, phases, vdd, after):
-    """First rise and fall of every phase through vdd/2 after a given time, as t_NAME_EDGE."""
-    return {f"t_{name}_{edge}": wave.crossing(time, phases[name], vdd / 2, edge, after)
-            for name in PHASES for edge in ("rise", "fall")}
+    """First rise and fall of every given phase through vdd/2 after a given time, as t_NAME_EDGE."""
+    return {f"t_{name}_{edge}": wave.crossing(time, values, vdd / 2, edge, after)
+            for name, values in phases.items() for edge in ("rise", "fall")}
 
 
 def relations_ns(times):
@@ -53,9 +78,32 @@ def relations_ns(times):
             "strobe_start_ns": 1e9 * (times["t_p2e_rise"] - times["t_p2_rise"])}
 
 
-def skew_max_ns(times):
+def skew_max_ns(times, pairs=COMPLEMENTS):
     """Largest time between a complement's edge and its true output's, in ns."""
-    return 1e9 * max(abs(times[complement] - times[true]) for complement, true in COMPLEMENTS)
+    missing = sorted({name for pair in pairs for name in pair} - set(times))
+    if missing or not pairs:
+        raise ValueError(f"no edge time for {', '.join(missing) or 'any pair'}")
+    return 1e9 * max(abs(times[complement] - times[true]) for complement, true in pairs)
+
+
+def range_alignment_ns(times):
+    """p2x's rise and fall after p2's, in ns; a negative figure means p2x is early."""
+    missing = sorted({"t_p2x_rise", "t_p2x_fall", "t_p2_rise", "t_p2_fall"} - set(times))
+    if missing:
+        raise ValueError(f"no edge time for {', '.join(missing)}")
+    return {"p2x_rise_lag_ns": 1e9 * (times["t_p2x_rise"] - times["t_p2_rise"]),
+            "p2x_fall_lag_ns": 1e9 * (times["t_p2x_fall"] - times["t_p2_fall"])}
+
+
+def range_idle_mv(time, phases, supply, start, stop):
+    """Largest distance of p2x from ground and of p2xb from the supply over [start, stop], in mV."""
+    missing = [name for name in RANGE_PHASES if name not in phases]
+    if missing:
+        raise ValueError(f"no waveform for {', '.join(missing)}")
+    lowest, highest = wave.peak(time, phases["p2x"], start, stop)
+    below = [value - rail for value, rail in zip(phases["p2xb"], supply)]
+    lowest_b, highest_b = wave.peak(time, below, start, stop)
+    return 1e3 * max(abs(lowest), abs(highest), abs(lowest_b), abs(highest_b))
 
 
 def transition_s(time, values, vdd, edge, after):
@@ -77,26 +125,31 @@ def overshoot_mv(time, phases, supply, start, stop):
 
 def main():
     columns = [f"v({name})" for name in PHASES]
-    data = wave.read_wrdata(os.path.join(run_folder(), "phase.txt"), ["time", "v(vdd)", "i(vsense)"] + columns)
+    names = ["time", "v(vdd)", "v(range)", "i(vsense)"] + columns
+    data = wave.read_wrdata(os.path.join(run_folder(), "phase.txt"), names)
     time = data["time"]
     phases = {name: data[f"v({name})"] for name in PHASES}
     vdd = data["v(vdd)"][0]
-    print(f"phase: {len(time)} points, vdd {vdd:g} V")
+    high = range_high(time, data["v(range)"], vdd)
+    print(f"phase: {len(time)} points, vdd {vdd:g} V, range {'high' if high else 'low'}")
 
     # hold while en is low
     levels = hold_levels(time, phases, HOLD_START_S, HOLD_STOP_S)
     report(levels)
 
     # phase crossings of the first cycle after en rises
-    times = phase_crossings(time, phases, vdd, CYCLE_START_S)
+    active = switching(high)
+    times = phase_crossings(time, {name: phases[name] for name in active}, vdd, CYCLE_START_S)
     order = ["t_p1e_fall", "t_p1_fall", "t_p2_rise", "t_p2e_rise", "t_p2e_fall", "t_p2_fall",
              "t_p1e_rise", "t_p1_rise", "t_p1b_rise", "t_p1b_fall", "t_p1eb_rise", "t_p1eb_fall",
              "t_p2b_fall", "t_p2b_rise"]
+    if high:
+        order += ["t_p2x_rise", "t_p2x_fall", "t_p2xb_fall", "t_p2xb_rise"]
     report({name: times[name] for name in order})
 
-    # every edge, 10 % to 90 %
+    # every switching edge, 10 % to 90 %
     edges = []
-    for name in PHASES:
+    for name in active:
         rise = transition_s(time, phases[name], vdd, "rise", CYCLE_START_S)
         fall = transition_s(time, phases[name], vdd, "fall", CYCLE_START_S)
         report({"t_rise": rise, "t_fall": fall})
@@ -107,7 +160,15 @@ def main():
     report({"idd": idd})
 
     figures = relations_ns(times)
-    figures["skew_max_ns"] = skew_max_ns(times)
+    pairs = COMPLEMENTS + RANGE_COMPLEMENTS if high else COMPLEMENTS
+    figures["skew_max_ns"] = skew_max_ns(times, pairs)
+    figures["pair_skew_ps"] = 1e3 * figures["skew_max_ns"]
+    if high:
+        figures.update(range_alignment_ns(times))
+    else:
+        # check that p2x and p2xb sit at their rails through the whole run
+        figures["p2x_idle_mv"] = range_idle_mv(time, phases, data["v(vdd)"], time[0], time[-1])
+        figures["p2x_idle_ok"] = 1 if figures["p2x_idle_mv"] < 1e3 * 0.1 * vdd else 0
     figures["edge_max_ns"] = 1e9 * max(edges)
     figures["overshoot_mv"] = overshoot_mv(time, phases, data["v(vdd)"], CYCLE_START_S, CYCLE_STOP_S)
     figures["idd_ua"] = 1e6 * idd

@@ -332,7 +332,7 @@ def test_phase_transition_rise_and_fall():
 
 def test_phase_hold_flag():
     time = [k * 0.1e-6 for k in range(30)]
-    waves = {"p1": [1.8] * 30, "p1e": [1.8] * 30, "p2": [0.0] * 30, "p2e": [0.0] * 30}
+    waves = {"p1": [1.8] * 30, "p1e": [1.8] * 30, "p2": [0.0] * 30, "p2x": [0.0] * 30, "p2e": [0.0] * 30}
     levels = phase.hold_levels(time, waves, 0.2e-6, 1.95e-6)
     assert phase.hold_ok(levels, 1.8) == 1
     waves["p2e"] = [0.0] * 10 + [0.2] + [0.0] * 19
@@ -351,6 +351,140 @@ def test_phase_overshoot_above_and_below_the_rails():
     assert phase.overshoot_mv(time, waves, supply, 1e-9, 8e-9) == pytest.approx(20.0)
     waves["p2"][4], waves["p1b"][5] = 1.83, -0.02
     assert phase.overshoot_mv(time, waves, supply, 1e-9, 8e-9) == pytest.approx(30.0)
+
+
+
+def test_phase_hold_flag_sees_p2x():
+    time = [k * 0.1e-6 for k in range(30)]
+    waves = {"p1": [1.8] * 30, "p1e": [1.8] * 30, "p2": [0.0] * 30, "p2x": [0.0] * 30, "p2e": [0.0] * 30}
+    waves["p2x"] = [0.0] * 12 + [0.5] + [0.0] * 17
+    levels = phase.hold_levels(time, waves, 0.2e-6, 1.95e-6)
+    assert levels["hold_p2x"] == pytest.approx(0.5)
+    assert phase.hold_ok(levels, 1.8) == 0
+
+
+def test_phase_range_pin_high_low_or_refused():
+    time = [k * 1e-9 for k in range(10)]
+    assert phase.range_high(time, [1.79] * 10, 1.8) is True
+    assert phase.range_high(time, [0.01] * 10, 1.8) is False
+    assert "p2x" in phase.switching(True) and "p2xb" in phase.switching(True)
+    assert "p2x" not in phase.switching(False) and "p2xb" not in phase.switching(False)
+    with pytest.raises(ValueError):
+        phase.range_high(time, [0.9] * 10, 1.8)
+    with pytest.raises(ValueError):
+        phase.range_high(time, [0.0] * 5 + [1.8] * 5, 1.8)
+
+
+def test_phase_skew_takes_the_range_pair_in_both_orders():
+    pairs = phase.COMPLEMENTS + phase.RANGE_COMPLEMENTS
+    times = {name: 0.0 for pair in pairs for name in pair}
+    times["t_p2xb_fall"] = 45e-12
+    times["t_p1eb_rise"] = -20e-12
+    assert phase.skew_max_ns(times, pairs) == pytest.approx(0.045)
+    assert phase.skew_max_ns(times) == pytest.approx(0.02)
+    times["t_p2xb_fall"], times["t_p1eb_rise"] = 20e-12, -45e-12
+    assert phase.skew_max_ns(times, pairs) == pytest.approx(0.045)
+    del times["t_p2xb_rise"]
+    with pytest.raises(ValueError):
+        phase.skew_max_ns(times, pairs)
+    with pytest.raises(ValueError):
+        phase.skew_max_ns(times, [])
+
+
+def test_phase_range_alignment_signs():
+    times = {"t_p2_rise": 3.019e-6, "t_p2_fall": 4.004e-6, "t_p2x_rise": 3.0187e-6, "t_p2x_fall": 4.00405e-6}
+    figures = phase.range_alignment_ns(times)
+    assert figures["p2x_rise_lag_ns"] == pytest.approx(-0.3, abs=1e-6)
+    assert figures["p2x_fall_lag_ns"] == pytest.approx(0.05, abs=1e-6)
+    del times["t_p2x_fall"]
+    with pytest.raises(ValueError):
+        phase.range_alignment_ns(times)
+
+
+def test_phase_range_idle_takes_the_larger_departure():
+    time = [k * 1e-9 for k in range(10)]
+    supply = [1.8] * 10
+    waves = {"p2x": [0.0] * 10, "p2xb": [1.8] * 10}
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1]) == pytest.approx(0.0)
+    waves["p2x"][3], waves["p2xb"][6] = 0.3, 1.7
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1]) == pytest.approx(300.0)
+    waves["p2x"][3], waves["p2xb"][6] = -0.1, 1.3
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1]) == pytest.approx(500.0)
+    with pytest.raises(ValueError):
+        phase.range_idle_mv(time, {"p2x": waves["p2x"]}, supply, time[0], time[-1])
+    with pytest.raises(ValueError):
+        phase.range_idle_mv(time, waves, supply[:5], time[0], time[-1])
+
+
+def _edge_pair(time, rise, fall, vdd=1.8):
+    """A pulse that rises and falls with 0.2 ns edges, and its complement."""
+    pulse = [ramp(rise - 0.1e-9, rise + 0.1e-9, 0, vdd)(t) - ramp(fall - 0.1e-9, fall + 0.1e-9, 0, vdd)(t)
+             for t in time]
+    return pulse, [vdd - value for value in pulse]
+
+
+def _write_phase_run(folder, range_level, p2x_switches, complement_lag=40e-12):
+    """phase.txt with the edges of PHASE_EDGES, and p2x 0.3 ns early on its rise and 50 ps late on its fall."""
+    time = _phase_time()
+    waves = _phase_waves(time)
+    if p2x_switches:
+        waves["p2x"], _ = _edge_pair(time, 3.0187e-6, 4.00405e-6)
+        late_fall, _ = _edge_pair(time, 3.0187e-6 + complement_lag, 4.00404e-6)
+        waves["p2xb"] = [1.8 - value for value in late_fall]
+    else:
+        waves["p2x"], waves["p2xb"] = [0.0] * len(time), [1.8] * len(time)
+    columns = {f"v({name})": waves[name] for name in phase.PHASES}
+    columns.update({"v(range)": [range_level] * len(time), "v(vdd)": [1.8] * len(time),
+                    "i(vsense)": [-2e-6] * len(time)})
+    write_wrdata(folder / "phase.txt", ("time", time), columns)
+
+
+def test_phase_command_in_the_high_range(tmp_path, monkeypatch, capsys):
+    _write_phase_run(tmp_path, 1.8, True)
+    run_main(phase, tmp_path, monkeypatch)
+    figures = printed(capsys)
+    assert figures["pair_skew_ps"] == [pytest.approx(40.0, abs=0.5)]
+    assert figures["skew_max_ns"] == [pytest.approx(0.04, abs=5e-4)]
+    assert figures["p2x_rise_lag_ns"] == [pytest.approx(-0.3, abs=1e-3)]
+    assert figures["p2x_fall_lag_ns"] == [pytest.approx(0.05, abs=1e-3)]
+    assert figures["gap12_ns"] == [pytest.approx(14.0, abs=1e-3)]
+    assert figures["idd_ua"] == [pytest.approx(-2.0)]
+    assert figures["hold_ok"] == [1]
+    assert "p2x_idle_mv" not in figures
+
+
+def test_phase_command_in_the_low_range(tmp_path, monkeypatch, capsys):
+    _write_phase_run(tmp_path, 0.0, False)
+    run_main(phase, tmp_path, monkeypatch)
+    figures = printed(capsys)
+    assert figures["p2x_idle_mv"] == [pytest.approx(0.0)]
+    assert figures["p2x_idle_ok"] == [1]
+    assert figures["pair_skew_ps"] == [pytest.approx(0.0, abs=0.5)]
+    assert "p2x_rise_lag_ns" not in figures
+
+
+def test_phase_command_shows_p2x_switching_in_the_low_range(tmp_path, monkeypatch, capsys):
+    _write_phase_run(tmp_path, 0.0, True)
+    run_main(phase, tmp_path, monkeypatch)
+    figures = printed(capsys)
+    assert figures["p2x_idle_mv"] == [pytest.approx(1800.0)]
+    assert figures["p2x_idle_ok"] == [0]
+
+
+@pytest.mark.parametrize("range_level, p2x_switches", [(1.8, False), (0.9, True)])
+def test_phase_command_fails_on_a_dead_p2x_or_a_floating_pin(tmp_path, monkeypatch, range_level, p2x_switches):
+    _write_phase_run(tmp_path, range_level, p2x_switches)
+    with pytest.raises(SystemExit) as stop:
+        run_main(phase, tmp_path, monkeypatch)
+    assert stop.value.code == 1
+
+
+def test_phase_command_fails_without_the_range_pin(tmp_path, monkeypatch):
+    _write_phase_run(tmp_path, 1.8, True)
+    path = tmp_path / "phase.txt"
+    path.write_text(path.read_text().replace("v(range)", "v(other)", 1))
+    with pytest.raises(SystemExit):
+        run_main(phase, tmp_path, monkeypatch)
 
 
 # switch_ron
