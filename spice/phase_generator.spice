@@ -60,7 +60,9 @@ xmn_cancel_p1eb p1eb pre_p1e p1eb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58
 xmp_cancel_p1eb p1eb pre_p1e p1eb vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ as xmp_p1eb
 
 * Delay the fall of p1 behind p1e
-xmn_delay1 delay1 phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, p1 rises soon after p1e
+* p1 must rise within about 0.35 ns of p1e at ff_cold. The reference driver's pull-down, on p1, has to let go
+* before the closing reset switches pull the stators and the reference below vss, or its oxide sees more than vdd.
+xmn_delay1 delay1 phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ p1 rises 0.3 ns after p1e at ff_cold
 xmp_delay1 delay1 phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the p1e lead
 xcap_delay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, 1.7 ns lead at ff
 xmn_late1 late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the split
@@ -144,8 +146,10 @@ xmn_range_b range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xmp_range_b range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load on the pin
 xmn_range_on range_on range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static level
 xmp_range_on range_on range_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static level
-xmn_drive2x_b drive2x_b phase2 drive2x_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, as strong as xmn_drive2_b
-xmn_drive2x_range drive2x_stack range_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, as strong as xmn_drive2_b
+* The stack is narrower than twice xmn_drive2_b. At 2 um each it switched early on the slow rise of
+* phase2, and p2x rose 0.2 ns to 0.5 ns ahead of p2.
+xmn_drive2x_b drive2x_b phase2 drive2x_stack vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ series pair, switches with xmn_drive2_b
+xmn_drive2x_range drive2x_stack range_on vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ series pair, switches with xmn_drive2_b
 xmp_drive2x_b drive2x_b phase2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xmp_drive2_b
 xmp_drive2x_range drive2x_b range_on vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ holds drive2x_b high in the low range
 
@@ -160,8 +164,8 @@ xmn_latch_2x_b drive2x drive2x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xmp_latch_2x_b drive2x drive2x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_2_b
 xmn_pre_p2x pre_p2x drive2x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xmn_pre_p2
 xmp_pre_p2x pre_p2x drive2x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xmp_pre_p2
-xmn_pre_p2xb pre_p2xb drive2x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as pre_p2x, p2xb drives no strobe gate
-xmp_pre_p2xb pre_p2xb drive2x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as pre_p2x, p2xb drives no strobe gate
+xmn_pre_p2xb pre_p2xb drive2x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as pre_p2b, the switches load clkb more than clk
+xmp_pre_p2xb pre_p2xb drive2x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 $ as pre_p2b, the switches load clkb more than clk
 
 * Drive p2x and p2xb
 xmn_p2x p2x pre_p2x vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2
