@@ -46,7 +46,7 @@ crossings: layout
 # A missed row makes signoff sim exit 1; the table is written either way.
 stator-offset: layout
 	signoff sim $(CONFIG) offset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
-	  --at stator_split=0,0.1p,0.2p -j $(JOBS) --out build/signoff/stator; \
+	  --at stator_split=0.0,0.1p,0.2p -j $(JOBS) --out build/signoff/stator; \
 	  echo "stator-offset: signoff sim exited $$?"
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/stator_offset.py build/signoff/stator/spec doc/stator_offset.rst \
 	  "$$(git describe --always --dirty)"

@@ -13,7 +13,7 @@ CORNERS = [
     ("ff_cold", "ff, 1.98 V, −40 °C, cap low"),
     ("ff_hot", "ff, 1.98 V, 105 °C, cap low"),
 ]
-SPLITS_PF = [("0", 0.0), ("0.1p", 0.1), ("0.2p", 0.2)]
+SPLITS_PF = [("0.0", 0.0), ("0.1p", 0.1), ("0.2p", 0.2)]
 VR = 0.9
 
 
@@ -51,7 +51,7 @@ def main():
             if "offset_ff" not in figures:
                 sys.exit(f"{run_folder(spec, corner, split)}: no offset_ff")
             offsets[split] = figures["offset_ff"]
-        steps = [implied_step_mv(offsets[split], offsets["0"], value) for split, value in SPLITS_PF[1:]]
+        steps = [implied_step_mv(offsets[split], offsets["0.0"], value) for split, value in SPLITS_PF[1:]]
         rows.append((corner, words, offsets, steps))
 
     lines = [
@@ -61,7 +61,7 @@ def main():
         ".. This file is written by doc/stator_offset.py from the run folder of make stator-offset.",
         "",
         f"These figures come from `make stator-offset` of {day} on commit {commit}. It runs "
-        "`signoff sim signoff/hosta_charge.toml offset --samples 0 --at stator_split=0,0.1p,0.2p` "
+        "`signoff sim signoff/hosta_charge.toml offset --samples 0 --at stator_split=0.0,0.1p,0.2p` "
         "at the five corners, so every run is the nominal channel at ΔC = 0, with the four core "
         "cells extracted and no mismatch. A split of 0.1 pF puts 1.1 pF on stp and 0.9 pF on stn, "
         "and 0.2 pF puts 1.2 pF and 0.8 pF. Offsets are in fF of ΔC. The last two columns give the "

@@ -32,7 +32,7 @@ def write_runs(spec, offsets):
 
 
 def test_table_of_known_runs(tmp_path, monkeypatch):
-    write_runs(tmp_path / "spec", {"0": -0.1, "0.1p": -3.4333333, "0.2p": -6.7666667})
+    write_runs(tmp_path / "spec", {"0.0": -0.1, "0.1p": -3.4333333, "0.2p": -6.7666667})
     output = tmp_path / "table.rst"
     monkeypatch.setattr("sys.argv", ["stator_offset.py", str(tmp_path / "spec"), str(output), "abc1234"])
     stator_offset.main()
@@ -43,7 +43,7 @@ def test_table_of_known_runs(tmp_path, monkeypatch):
 
 
 def test_table_fails_on_a_missing_run(tmp_path, monkeypatch):
-    write_runs(tmp_path / "spec", {"0": -0.1, "0.1p": -3.4, "0.2p": -6.8})
+    write_runs(tmp_path / "spec", {"0.0": -0.1, "0.1p": -3.4, "0.2p": -6.8})
     (tmp_path / "spec" / "offset" / "ss_hot_stator_split_0.2p" / "post.log").unlink()
     monkeypatch.setattr("sys.argv", ["stator_offset.py", str(tmp_path / "spec"), str(tmp_path / "t.rst"), "x"])
     with pytest.raises((SystemExit, FileNotFoundError)):
