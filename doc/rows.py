@@ -7,8 +7,9 @@ import sys
 import tomllib
 
 CONFIGURATIONS = ["hosta_charge", "ota", "sc_cmfb", "tg_switch", "cap_array"]
-BEGIN = "<!-- rows: written by doc/rows.py"
-END = "<!-- end of rows -->"
+BLOCKS = {"rows": ("<!-- rows: written by doc/rows.py", "<!-- end of rows -->"),
+          "modes": ("<!-- modes: written by doc/rows.py", "<!-- end of modes -->")}
+MODE_KEYS = ("range", "period", "ibias")
 
 VIEWS = {
     "model": "model, parameters from the extracted core",
@@ -92,17 +93,25 @@ def view(configuration, row):
     return VIEWS.get(bench, CORE)
 
 
+def mode_row(row):
+    """A row of the range mode or the rate scaling, which sets one of their parameters."""
+    return any(key in row.get("at", {}) for key in MODE_KEYS)
+
+
 def status(row, value):
     met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
     return "met" if met else "missed"
 
 
-def table(root, runs, label):
+def table(root, runs, label, modes=False):
+    """The rows of the specification and the project, or with modes the rows of the modes alone."""
     lines = ["| Configuration | Row | Limit | Typical | Worst | Worst at | View | Status |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for configuration in CONFIGURATIONS:
         values = read_values(os.path.join(runs, configuration, "spec", "values.csv"))
         for row in read_rows(root, configuration):
+            if mode_row(row) != modes:
+                continue
             figures = values.get(row["name"])
             if not figures:
                 raise ValueError(f"{configuration}: row {row['name']} has no value in the run")
@@ -123,16 +132,17 @@ def main():
     runs, datasheet, label = sys.argv[1:]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     print(f"rows: reading {runs}")
-    lines = table(root, runs, label)
     text = open(datasheet, encoding="utf-8").read()
-    pattern = re.compile(re.escape(BEGIN) + r".*?" + re.escape(END), re.DOTALL)
-    if not pattern.search(text):
-        raise ValueError(f"{datasheet}: no rows markers")
-    block = f"{BEGIN} from {label} -->\n" + "\n".join(lines) + f"\n{END}"
-    text = pattern.sub(lambda _: block, text)
+    for name, (begin, end) in BLOCKS.items():
+        lines = table(root, runs, label, modes=name == "modes")
+        pattern = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.DOTALL)
+        if not pattern.search(text):
+            raise ValueError(f"{datasheet}: no {name} markers")
+        block = f"{begin} from {label} -->\n" + "\n".join(lines) + f"\n{end}"
+        text = pattern.sub(lambda _: block, text)
+        print(f"rows: wrote {len(lines) - 4} {name} rows into {datasheet}")
     with open(datasheet, "w", encoding="utf-8") as handle:
         handle.write(text)
-    print(f"rows: wrote {len(lines) - 4} rows into {datasheet}")
 
 
 if __name__ == "__main__":

@@ -49,3 +49,32 @@ def test_values_grouped_by_row(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ninl,tt,0.03,% FS,schematic\ninl,ff_cold,0.05,% FS,schematic\n")
     assert rows.read_values(str(path)) == {"inl": [("tt", 0.03, "% FS"), ("ff_cold", 0.05, "% FS")]}
+
+
+def test_mode_rows_are_those_that_set_range_or_rate():
+    assert rows.mode_row({"name": "gain_x2", "at": {"range": 1}})
+    assert rows.mode_row({"name": "settle_lp", "at": {"period": "8u", "ibias": "2.5u"}})
+    assert not rows.mode_row({"name": "noise", "at": {"temp": 105}})
+    assert not rows.mode_row({"name": "gain"})
+
+
+def test_tables_split_the_rows_of_the_modes(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "hosta_charge.toml").write_text(
+        '[[spec]]\nname = "gain"\nfigure = "channel.sens_mv_ff"\nmin = 2.0\nmax = 2.9\n'
+        '[[spec]]\nname = "gain_x2"\nfigure = "channel.sens_mv_ff"\nmin = 1.0\nmax = 1.45\nat = {range = 1}\n')
+    runs = tmp_path / "runs"
+    (runs / "hosta_charge" / "spec").mkdir(parents=True)
+    (runs / "hosta_charge" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain,tt,2.44,mV/fF,x\ngain_x2,tt range=1,1.22,mV/fF,x\n"
+        "gain_x2,ff_cold range=1,1.46,mV/fF,x\n")
+    old = rows.CONFIGURATIONS
+    rows.CONFIGURATIONS = ["hosta_charge"]
+    try:
+        plain = rows.table(str(tmp_path), str(runs), "a run")
+        modes = rows.table(str(tmp_path), str(runs), "a run", modes=True)
+    finally:
+        rows.CONFIGURATIONS = old
+    assert [line.split(" | ")[1] for line in plain[2:-2]] == ["gain"]
+    assert [line.split(" | ")[1] for line in modes[2:-2]] == ["gain_x2"]
+    assert modes[2].endswith("| 1.22 | 1.46 mV/fF | ff_cold range=1 | extracted core | missed |")

@@ -1,6 +1,6 @@
 # hosta-charge datasheet
 
-hosta-charge is a fully differential switched-capacitor charge amplifier for a differential MEMS capacitive accelerometer, built on SKY130 from nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. The sensor's two plates of 1 pF + ΔC and 1 pF − ΔC (|ΔC| ≤ 200 fF full scale) are read once a clock cycle at 500 kS/s, and the channel gives a differential voltage of about 2.4 mV/fF that an incremental converter on the same die samples at the falling edge of the `sample` strobe. The channel needs no trim and no digital logic: its enable is a pin.
+hosta-charge is a fully differential switched-capacitor charge amplifier for a differential MEMS capacitive accelerometer, built on SKY130 from nfet_01v8, pfet_01v8 and cap_mim_m3_1 alone. The sensor's two plates of 1 pF + ΔC and 1 pF − ΔC (|ΔC| ≤ 200 fF full scale) are read once a clock cycle at 500 kS/s, and the channel gives a differential voltage of about 2.4 mV/fF that an incremental converter on the same die samples at the falling edge of the `sample` strobe. The channel needs no trim and no digital logic: its enable and its range are pins. A static `range` pin doubles the full scale to ±400 fF while keeping the same output swing, and the channel runs at any clock from 125 kHz to 500 kHz with its bias current scaled in proportion.
 
 The two-phase cycle keeps the correlated double sampling of the single-ended charge amplifier. The OTA's offset and flicker noise are stored in the reset phase and removed in the transfer phase, and because every node pair is differential the pedestal of the virtual-ground switches is common mode and the swing is twice that of a single-ended channel. A 1 pF MIM reference capacitor at each input is driven in antiphase to the proof mass, so only ΔC reaches the feedback capacitors.
 
@@ -15,20 +15,22 @@ The two-phase cycle keeps the correlated double sampling of the single-ended cha
    stp -- ota inp      ota outn --[tg_switch, p1e]-- stp          reset
    stp -- C2P -- c2p --[tg_switch, p2]-- outn                     transfer
                  c2p --[tg_switch, p1]-- vcm                      hold
-   (stn, C2N, c2n and outp are wired the same way on the other side)
+   stp -- C2XP - c2xp -[tg_switch, p2x]- outn                     transfer_x, high range
+                 c2xp -[tg_switch, p1]-- vcm                      hold_x
+   (stn, C2N, C2XN, c2n, c2xn and outp are wired the same way on the other side)
 
    outp, outn, vbcm --[sc_cmfb]-- cmfb -- ota
-   clk, en --[phase_generator]-- p1 p1b p1e p1eb p2 p2b, sample
+   clk, en, range --[phase_generator]-- p1 p1b p1e p1eb p2 p2b p2x p2xb, sample
 ```
 
 | Block | Contents |
 | --- | --- |
 | ota | folded-cascode fully differential OTA, NMOS input pair, 3 pF MIM load on each output, biased from ibias |
 | sc_cmfb | switched-capacitor common-mode feedback onto the OTA's sinks |
-| tg_switch | transmission gate with a bootstrapped NMOS gate and half-width dummies on its b side, six in the channel |
-| cap_array | C2P and C2N (6 units each, 750 fF) and CrefP and CrefN (8 units each, 1 pF) in a 4 × 7 common-centroid core with a dummy ring |
+| tg_switch | transmission gate with a bootstrapped NMOS gate and half-width dummies on its b side, ten in the channel |
+| cap_array | C2P, C2N, C2XP and C2XN (6 units each, 750 fF) and CrefP and CrefN (8 units each, 1 pF) in a 4 × 10 common-centroid core with a dummy ring |
 | excitation_driver | bootstrapped NMOS switch to vr and NMOS switch to vss, break-before-make, for the mass and the reference |
-| phase_generator | non-overlapping p1, p1e and p2 with their complements and the sample strobe, from clk and en |
+| phase_generator | non-overlapping p1, p1e, p2 and p2x with their complements and the sample strobe, from clk, en and range |
 
 ## Operation
 
@@ -38,7 +40,43 @@ While clk is high the channel is in the reset phase (p1). Each OTA output is sho
 
 where Δvicm is the step of the input common mode that the baseline charge (C0 − Cref)·vr causes when Cref differs from the 1 pF plate C0, A is the OTA's gain and β the feedback factor. With vr = 0.9 V and C2 = 750 fF the sensitivity is 2.4 mV/fF at tt, so full scale is about 480 mV differential and ±240 mV on each output. The MIM corners move C2 and Cref together by about ±14 %, so the sensitivity spans 2.2 mV/fF (cap high) to 2.7 mV/fF (cap low).
 
+In the low range p2x stays at vss, so transfer_x never closes. C2X is reset to vcm with C2 in every p1 and its outer plates float from the fall of p1 until the next p1.
+
 When en is low the OTA's bias is removed, the phase generator holds p1, and the outputs carry no valid sample. The startup row counts the clock cycles from power-up, with vdd ramped from 0 V in 10 µs, to the first sample after which every sample is valid.
+
+## Operating modes
+
+### Range
+
+The `range` pin selects the full scale. In the high range the transfer switches transfer_xp and transfer_xn close on p2x together with the C2 switches, so C2X joins C2 and the feedback capacitance doubles. Each output then swings the same ±240 mV at tt for twice the ΔC, and the converter's input range does not change.
+
+| range | Full scale | Feedback capacitance | Sensitivity at tt | Gain band over the corners |
+| --- | --- | --- | --- | --- |
+| low | ±200 fF | C2, 750 fF | @GAIN_TT@ mV/fF | 2.0 to 2.9 mV/fF (gain row) |
+| high | ±400 fF | C2 + C2X, 1.5 pF | @GAIN_X2_TT@ mV/fF | 1.0 to 1.45 mV/fF (gain_x2 row) |
+
+The hub holds `range` static, but a change is taken at any time. p2x is gated inside the phase generator, so a change in the middle of a transfer only cuts that transfer's p2x short or starts it late. The sample after a change may be wrong, and the one after it is valid. Discard one sample after every change of range. The range_change row judges this with a change in the middle of p2 in either direction, and counts every later sample that is not within 0.1 % FS of its range's settled output.
+
+In the high range the input-referred noise in fF is larger, because the output noise of the transfer phase is referred through half the sensitivity. In the low range the floating C2X plates add their own frozen charge to the noise (see How noise is estimated).
+
+### Rate and bias
+
+The channel runs at any clock from 125 kHz to 500 kHz with ibias scaled in proportion. No device changes. The OTA's bias follows ibias, and the phase generator, the drivers and the switches draw charge once a cycle, so the supply power falls with the rate. The gaps between the phases and the strobe lead are set inside the phase generator and do not scale.
+
+| Clock | ibias | Samples | Supply power at tt |
+| --- | --- | --- | --- |
+| 500 kHz | 10 µA | 500 kS/s | @POWER@ mW (power row) |
+| 250 kHz | 5 µA | 250 kS/s | not run |
+| 125 kHz | 2.5 µA | 125 kS/s | @POWER_LP@ mW (power_lp row) |
+
+The slowest point, 125 kS/s at 2.5 µA, is the one that is judged, because the OTA is then deepest in weak inversion and every hold lasts longest at 105 °C. The intermediate rate of 250 kS/s is not simulated.
+
+### Rows of the modes
+
+These rows are the project's own. The specification's rows keep range low and 500 kS/s. "Worst at" names the corner and the mode of the run.
+
+<!-- modes: written by doc/rows.py -->
+<!-- end of modes -->
 
 ## Ports
 
@@ -48,9 +86,10 @@ When en is low the OTA's bias is removed, the phase generator holds p1, and the 
 | mass | output | proof-mass drive, 0 V while p1 is high and vr otherwise |
 | outp, outn | output | differential output, valid at the falling edge of `sample` |
 | sample | output | sample strobe for the converter, high inside p2 |
-| clk | input | 500 kHz clock, 50 % duty, high selects p1 |
+| clk | input | 125 kHz to 500 kHz clock, 50 % duty, high selects p1 |
 | en | input | high runs the channel, low removes the bias and holds p1 |
-| ibias | input | 10 µA bias current into the pin |
+| range | input | static CMOS level: low gives ±200 fF full scale, high ±400 fF |
+| ibias | input | bias current into the pin, 10 µA at 500 kHz and in proportion to the clock below it |
 | vcm | input | common mode of inputs and outputs, 0.9 V |
 | vr | input | excitation reference, 0.9 V |
 | vdd, vss | supply | 1.62 V to 1.98 V |
@@ -61,10 +100,11 @@ When en is low the OTA's bias is removed, the phase generator holds p1, and the 
 | --- | --- |
 | Supply vdd | 1.62 V to 1.98 V |
 | Temperature | −40 °C to 105 °C |
-| Clock | 500 kHz, 50 % duty, through 50 Ω with 1 ns edges in every testbench |
+| Clock | 125 kHz to 500 kHz, 50 % duty, through 50 Ω with 1 ns edges in every testbench |
+| range | a static level through 1 kΩ, low unless a row says otherwise |
 | vr | 0.9 V through 50 Ω |
 | vcm | 0.9 V through 50 Ω |
-| ibias | 10 µA into the pin |
+| ibias | 10 µA at 500 kHz, 2.5 µA at 125 kHz, into the pin |
 | Sensor | 1 pF ± ΔC on each plate, 1 pF of stator parasitic to vss on each side |
 | Output load | 1 pF on each output, 50 fF on `sample` |
 
@@ -77,6 +117,14 @@ The converter samples outp and outn at the falling edge of `sample`. The strobe 
 Each output drives up to 1 pF of converter input to vss, which is the load the settling, stability and noise rows were taken with. A larger load slows the transfer loop and must be checked against the settle and pm_diff rows. The output common mode is held at vcm (0.9 V) by the CMFB, and each output swings about ±240 mV at tt and up to ±270 mV at cap low around it. The converter's inputs must therefore accept 0.6 V to 1.2 V. The strobe input of the converter should not exceed 50 fF.
 
 To average, take the mean of every 16 consecutive samples. The model's SNDR row is judged that way (31.25 kS/s after averaging).
+
+## Connecting the sensor
+
+The stators connect to stp and stn, the proof mass to mass. The rows are taken with 1 pF of stator parasitic to vss on each side. When the two parasitics differ, the input common-mode step Δvicm of the transfer phase (see Operation) moves a different charge through each of them, and the channel reads an offset of
+
+    ΔC_offset = −ΔCstator·Δvicm / (2·vr),   ΔCstator = Cstp − Cstn
+
+Δvicm follows the MIM corner, about −30 mV at cap high and +27 mV at cap low, and is near zero at tt. The term is static, so the hub's offset trim removes it, but it must be budgeted. doc/stator_offset.rst gives the offset at ΔC = 0 of the extracted core with 1.1 and 0.9 pF and with 1.2 and 0.8 pF at every corner (`make stator-offset`). With 1.2 and 0.8 pF the channel reads @STATOR_CAPHIGH@ fF at cap high and @STATOR_CAPLOW@ fF at cap low, against @STATOR_TT@ fF at tt, and the formula holds to within @STATOR_FIT@ of each figure.
 
 ## Performance
 
@@ -156,7 +204,7 @@ The output of the real-number model at tt for a 180 fF sine at 999.45 Hz, averag
 
 ## How noise is estimated
 
-ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise row is an estimate from two .noise runs of the channel held in one phase, at 105 °C. The reset run gives the differential charge that the opening reset switches freeze on the two input nodes, and the transfer run gives the differential output noise at the sampling instant. Both are referred to ΔC through the sensitivity 2·vr/C2 and added in power. The band below fs/10 is left out, because the double sampling removes it. The input nodes' capacitance is measured at the ports of an extracted array, an extracted OTA at its operating point and an extracted open switch, so the kT/C part uses the drawn capacitance. doc/noise.rst gives the breakdown and the design steps that brought the figure down.
+ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise row is an estimate from two .noise runs of the channel held in one phase, at 105 °C. The reset run gives the differential charge that the opening reset switches freeze on the two input nodes, and the transfer run gives the differential output noise at the sampling instant. Both are referred to ΔC through the sensitivity 2·vr/C2 (2·vr/(C2 + C2X) in the high range) and added in power. In the low range a third term is added. hold_x opens after the island is frozen and leaves kT/C on each floating C2X outer plate, and the share C2X/(C2X + Cplate) of that charge reaches C2 in the transfer phase, where Cplate is the plate's own capacitance (the array's bottom plate, two open switches and the wire, @C2X_PLATE@ fF as extracted at tt). The band below fs/10 is left out, because the double sampling removes it. The input nodes' capacitance is measured at the ports of an extracted array, an extracted OTA at its operating point and an extracted open switch, so the kT/C part uses the drawn capacitance. doc/noise.rst gives the breakdown and the design steps that brought the figure down.
 
 ## Capacitance views
 
@@ -165,12 +213,14 @@ The feedback and reference capacitors are judged on the extracted array. Magic's
 | Capacitance | Value | View |
 | --- | --- | --- |
 | C2P, C2N | 750 fF at tt within 1 % (cap_values row) | extracted array |
+| C2XP, C2XN | 750 fF at tt within 1 % (cap_values row) | extracted array |
 | CrefP, CrefN | 1 pF at tt within 1 % (cap_values row) | extracted array |
 | C2 as the model uses it | C2 less the coupling of the far C2 plate onto each virtual ground, from an .ac run with the two plates in antiphase (737.1 fF at tt, against 750.5 fF for C2P in the cap_values bench) | extracted array, at the corner of the run |
 | Cref, plate, input node totals in the model | from an .ac run of the array, the OTA, an open switch and the sensor model | extracted cells, at the corner of the run |
 | OTA output loads | 3 pF MIM on each output | extracted OTA |
 | Sensor plates and stator parasitics | 1 pF each | testbench sensor model |
-| Wires between blocks | 20 fF on the virtual grounds and outputs, 5 fF on cmfb, vbcm, c2p, c2n and ref | estimates in the top level, which is not drawn |
+| Wires between blocks | 20 fF on the virtual grounds and outputs, 5 fF on cmfb, vbcm, c2p, c2n, c2xp, c2xn and ref | estimates in the top level, which is not drawn |
+| Clock lines | 65 fF on p1 and p1b, 40 fF on p1e and p1eb, 55 fF on p2 and p2b, 45 fF on p2x and p2xb, 10 fF on `sample` | estimates from the floorplan in the top level, 0.15 fF/µm of met2 with vias |
 
 ## Real-number model
 
@@ -211,9 +261,9 @@ The four core cells are drawn in Magic from the kit's device generators, one Tcl
 | ota | 81.96 × 149.1 µm | ![ota](plots/layout_ota.png) |
 | sc_cmfb | 32.70 × 29.13 µm | ![sc_cmfb](plots/layout_sc_cmfb.png) |
 | tg_switch | 32.45 × 22.0 µm | ![tg_switch](plots/layout_tg_switch.png) |
-| cap_array | 113.5 × 69.1 µm | ![cap_array](plots/layout_cap_array.png) |
+| cap_array | 154.09 × 69.08 µm | ![cap_array](plots/layout_cap_array.png) |
 
-The OTA's input units stand in two rows in common-centroid order with end dummies, and its two 3 pF load capacitors sit side by side above the devices. The array's 4 × 7 core is a common centroid inside a ring of dummy units, with vgp and vgn routed in lanes of equal length. Every MIM capacitor stands beside the devices, never above them.
+The OTA's input units stand in two rows in common-centroid order with end dummies, and its two 3 pF load capacitors sit side by side above the devices. The array's 4 × 10 core is a common centroid inside a ring of dummy units. C2 fills the outer rows of the core and C2X the inner rows, with CrefP and CrefN side by side at both ends of every row. The map mirrors every vgp unit onto a vgn unit, so the vgp and vgn lanes are mirror images, and the c2xp and c2xn nets each take one track in the middle row gap, also mirror images. Every MIM capacitor stands beside the devices, never above them.
 
 ## Known limits
 
