@@ -17,14 +17,14 @@ vrange range_src 0 {range * vdd}
 * clock high for p1 first
 vclk clk_src 0 pulse({vdd} 0 {period / 2} 1n 1n {period / 2 - 1n} {period})
 
-* dC at full scale for four cycles, then at minus full scale from 100 ns into the fifth p1
-vdc dcff 0 pwl(0 {dc_full} {4 * period + 100n} {dc_full} {4 * period + 101n} {-dc_full})
+* dC at full scale for three cycles, then at minus full scale from 100 ns into the fourth p1
+vdc dcff 0 pwl(0 {dc_full} {3 * period + 100n} {dc_full} {3 * period + 101n} {-dc_full})
 
 xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
 
 .include channel_start.spice
-.tran 1n {8 * period + 100n} 0 20n
-.csparam oxide_from={7 * period - 100n}
+.tran 1n {6 * period + 100n} 0 20n
+.csparam oxide_from={5 * period - 100n}
 
 * nodes that the measurement reads
 .save v(sample) v(outp) v(outn) v(stp) v(stn) v(vdd) v(mass) i(vsupply) i(vvr) v(dcff) v(xbench.range)

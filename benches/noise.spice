@@ -49,7 +49,7 @@ bislandp islandp 0 v = v(vgp1) - v(share_c2) * v(xp1.c2p) - v(share_c2x) * v(xp1
 bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_c2x) * v(xp1.c2xn)
 + - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
 
-.tran 1n {3 * period + 1u} 0 20n
+.tran 1n {1.5 * period + 1u} 0 20n
 .options sparse
 
 .control

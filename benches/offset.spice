@@ -15,14 +15,14 @@ ven en_src 0 {vdd}
 vrange range_src 0 {range * vdd}
 vclk clk_src 0 pulse({vdd} 0 {period / 2} 1n 1n {period / 2 - 1n} {period})
 
-* three cycles at dC = 0, then two at full scale to refer the offset to dC
-vdc dcff 0 pwl(0 0 {3 * period + 100n} 0 {3 * period + 101n} {dc_full})
+* two cycles at dC = 0, then one at full scale to refer the offset to dC
+vdc dcff 0 pwl(0 0 {2 * period + 100n} 0 {2 * period + 101n} {dc_full})
 
 xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
 + split={stator_split}
 
 .include channel_start.spice
-.tran 1n {5 * period + 100n} 0 20n
+.tran 1n {3 * period + 100n} 0 20n
 
 * nodes that the measurement reads
 .save v(sample) v(outp) v(outn) v(vdd) v(dcff)

@@ -15,11 +15,13 @@ ven en_src 0 {vdd}
 vrange range_src 0 {range * vdd}
 
 * Normal cycles, each step followed by one cycle whose p1 and p2 are both held
-* for 20 us. The stretched cycle gives the settled reference at the new dC, so
-* an incomplete reset shows up as well as an incomplete transfer.
-.param stretch1={period * 4 + 40u}
-.param stretch2={stretch1 + period + 40u}
-.param run_end={stretch2 + period + 40u}
+* for five times their normal length. The stretched cycle gives the settled
+* reference at the new dC, so an incomplete reset shows up as well as an
+* incomplete transfer.
+.param hold={period * 2.5}
+.param stretch1={period * 4 + 2 * hold}
+.param stretch2={stretch1 + period + 2 * hold}
+.param run_end={stretch2 + period + 2 * hold}
 vclk clk_src 0 pwl(0 {vdd}
 + {period / 2} {vdd} {period / 2 + 1n} 0
 + {period} 0 {period + 1n} {vdd}
@@ -29,15 +31,15 @@ vclk clk_src 0 pwl(0 {vdd}
 + {3 * period} 0 {3 * period + 1n} {vdd}
 + {3 * period + period / 2} {vdd} {3 * period + period / 2 + 1n} 0
 + {4 * period} 0 {4 * period + 1n} {vdd}
-+ {4 * period + 20u} {vdd} {4 * period + 20u + 1n} 0
++ {4 * period + hold} {vdd} {4 * period + hold + 1n} 0
 + {stretch1} 0 {stretch1 + 1n} {vdd}
 + {stretch1 + period / 2} {vdd} {stretch1 + period / 2 + 1n} 0
 + {stretch1 + period} 0 {stretch1 + period + 1n} {vdd}
-+ {stretch1 + period + 20u} {vdd} {stretch1 + period + 20u + 1n} 0
++ {stretch1 + period + hold} {vdd} {stretch1 + period + hold + 1n} 0
 + {stretch2} 0 {stretch2 + 1n} {vdd}
 + {stretch2 + period / 2} {vdd} {stretch2 + period / 2 + 1n} 0
 + {stretch2 + period} 0 {stretch2 + period + 1n} {vdd}
-+ {stretch2 + period + 20u} {vdd} {stretch2 + period + 20u + 1n} 0
++ {stretch2 + period + hold} {vdd} {stretch2 + period + hold + 1n} 0
 + {run_end} 0 {run_end + 1n} {vdd})
 
 * steps of dC 100 ns into a p1: 0 to plus full scale, back to 0, then to minus full scale

@@ -6,11 +6,11 @@ from measure.wave import average, crossing, edge_time, peak, value_at
 
 WAVE_FILE = "channel_wave.txt"
 OXIDE_FILE = "channel_oxide_wave.txt"
-SAMPLE_EDGES = (4, 8)
+SAMPLE_EDGES = (3, 6)
 
 # Windows in clock periods from the start of the run
-LAST_CYCLE = 7
-EDGES_AFTER = 6.25
+LAST_CYCLE = 5
+EDGES_AFTER = 4.25
 CHECK_DELAY = 200e-9
 FINAL_LEAD = 2e-9
 VIC_BEFORE = 1e-9

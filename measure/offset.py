@@ -5,8 +5,8 @@ from measure.table import main_guard, report, run_folder
 from measure.wave import value_at
 
 WAVE_FILE = "offset_wave.txt"
-ZERO_EDGE = 3
-FULL_EDGE = 5
+ZERO_EDGE = 2
+FULL_EDGE = 3
 
 
 def offset_ff(zero_output, full_output, full_capacitance):

@@ -274,14 +274,14 @@ def noise_estimate(folder):
 
 
 def transistor_gain(folder, vdd, full_scale_ff):
-    """Sensitivity of the transistor channel from the fourth and eighth samples."""
+    """Sensitivity of the transistor channel from the third and sixth samples."""
     data = wave.read_wrdata(os.path.join(folder, "channel_wave.txt"),
                             ["time", "v(outp)", "v(outn)", "v(sample)"])
     vod = [p - n for p, n in zip(data["v(outp)"], data["v(outn)"])]
     samples = model.strobe_samples(data["time"], vod, data["v(sample)"], vdd / 2)
-    if len(samples) < 8:
-        raise BenchError(f"the channel gave {len(samples)} samples, expected 8")
-    return sensitivity_mv_ff([full_scale_ff, -full_scale_ff], [samples[3], samples[7]]), samples
+    if len(samples) < 6:
+        raise BenchError(f"the channel gave {len(samples)} samples, expected 6")
+    return sensitivity_mv_ff([full_scale_ff, -full_scale_ff], [samples[2], samples[5]]), samples
 
 
 def run_model(folder, parameters, stimulus, name):
@@ -303,6 +303,33 @@ def run_model(folder, parameters, stimulus, name):
     if len(table["vod_v"]) != len(stimulus):
         raise BenchError(f"the model gave {len(table['vod_v'])} samples for {len(stimulus)}")
     return table["vod_v"]
+
+
+def sine_records(folder, parameters_model, period, full_scale, model_gain, noise_ff):
+    """THD of a noiseless coherent sine and SNDR of the same sine with noise, averaged.
+
+    The harmonics lie near the noise floor of one bin, so THD is taken from
+    the noiseless record, where only the cubic term puts power in them.
+    """
+    clock_hz = 1 / period
+    rate = clock_hz / AVERAGE
+    cycles = model.coherent_cycles(SINE_HZ, rate, RECORD)
+    tone = cycles * rate / RECORD
+    amplitude = SINE_SHARE * full_scale
+    stimulus = [amplitude * math.sin(2 * math.pi * tone * k / clock_hz) for k in range(RECORD * AVERAGE)]
+    clean = model.block_average(run_model(folder, parameters_model, stimulus, "sine_clean"), AVERAGE)
+    thd = model.thd_db(clean, cycles, HARMONICS)
+    noisy = dict(parameters_model, NOISE_V=model.noise_output_v(noise_ff, model_gain * 1e-3))
+    averaged = model.block_average(run_model(folder, noisy, stimulus, "sine"), AVERAGE)
+    sndr = model.sndr_db(averaged, cycles)
+    with open(os.path.join(folder, "model_sine.txt"), "w", encoding="utf-8") as handle:
+        handle.write("vod_v\n" + "".join(f"{value:.12e}\n" for value in averaged))
+    with open(os.path.join(folder, "model_record.txt"), "w", encoding="utf-8") as handle:
+        handle.write("rate_hz full_scale_v tone_hz cycles\n")
+        handle.write(f"{rate:.9e} {model_gain * 1e-3 * full_scale:.9e} {tone:.9e} {cycles}\n")
+    print(f"model: sine of {amplitude:g} fF at {tone:.2f} Hz, {cycles} cycles in {RECORD} averages of {AVERAGE}, "
+          f"harmonics 2 to {HARMONICS}")
+    return {"sndr_db": sndr, "thd_db": thd}
 
 
 def main():
@@ -335,8 +362,11 @@ def main():
     amp = amplifier(folder)
     simulate("pedestal", os.path.join(DECKS, "pedestal.spice"))
     vinj = pedestal(folder, vdd, caps["feedback_ff"])
-    simulate("noise", os.path.join(ROOT, "benches", "noise.spice"), {"$ROOT": ROOT})
-    noise_ff = noise_estimate(folder)
+
+    # The sine records run in the low range alone, where sndr_model is judged.
+    if not high_range:
+        simulate("noise", os.path.join(ROOT, "benches", "noise.spice"), {"$ROOT": ROOT})
+        noise_ff = noise_estimate(folder)
 
     # transistor channel at full scale, same corner
     simulate("channel", os.path.join(DECKS, "channel.spice"))
@@ -353,36 +383,12 @@ def main():
     outputs = run_model(folder, parameters_model, [full_scale, -full_scale], "gain")
     model_gain = sensitivity_mv_ff([full_scale, -full_scale], outputs)
 
-    # model on a coherent sine, averaged: distortion alone, then with noise
-    # The harmonics lie near the noise floor of one bin, so THD is taken
-    # from a noiseless record, where only the cubic term puts power in them.
-    clock_hz = 1 / run["period"]
-    rate = clock_hz / AVERAGE
-    cycles = model.coherent_cycles(SINE_HZ, rate, RECORD)
-    tone = cycles * rate / RECORD
-    amplitude = SINE_SHARE * full_scale
-    stimulus = [amplitude * math.sin(2 * math.pi * tone * k / clock_hz) for k in range(RECORD * AVERAGE)]
-    clean = model.block_average(run_model(folder, parameters_model, stimulus, "sine_clean"), AVERAGE)
-    thd = model.thd_db(clean, cycles, HARMONICS)
-    parameters_model["NOISE_V"] = model.noise_output_v(noise_ff, model_gain * 1e-3)
-    averaged = model.block_average(run_model(folder, parameters_model, stimulus, "sine"), AVERAGE)
-    sndr = model.sndr_db(averaged, cycles)
-    with open(os.path.join(folder, "model_sine.txt"), "w", encoding="utf-8") as handle:
-        handle.write("vod_v\n" + "".join(f"{value:.12e}\n" for value in averaged))
-    with open(os.path.join(folder, "model_record.txt"), "w", encoding="utf-8") as handle:
-        handle.write("rate_hz full_scale_v tone_hz cycles\n")
-        handle.write(f"{rate:.9e} {model_gain * 1e-3 * full_scale:.9e} {tone:.9e} {cycles}\n")
-
     print(f"model: view model, parameters from block runs at {corner}; "
           f"transistor reference from the channel at {corner}")
     print(f"model: transistor samples {', '.join(f'{value:.5f}' for value in channel_samples)} V")
     print(f"model: swing fit over {SWING_POINTS} levels, residual {1e9 * amp['fit_residual_v']:.3g} nV")
-    print(f"model: sine of {amplitude:g} fF at {tone:.2f} Hz, {cycles} cycles in {RECORD} averages of {AVERAGE}, "
-          f"harmonics 2 to {HARMONICS}")
     figures = {
         "gain_err_pct": model.gain_err_pct(model_gain, transistor),
-        "sndr_db": sndr,
-        "thd_db": thd,
         "model_sens_mv_ff": model_gain,
         "transistor_sens_mv_ff": transistor,
         "range": run["range"],
@@ -404,8 +410,12 @@ def main():
         "ota_cubic_per_v2": amp["a3_per_v2"],
         "gbw_mhz": amp["gbw_hz"] / 1e6,
         "vinj_uv": 1e6 * vinj,
-        "noise_ff": noise_ff,
     }
+    if high_range:
+        print("model: the high range is judged on its gain; the sine records run in the low range")
+    else:
+        figures.update(sine_records(folder, parameters_model, run["period"], full_scale, model_gain, noise_ff))
+        figures["noise_ff"] = noise_ff
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -282,18 +282,18 @@ def test_excitation_edges_fail_without_an_edge():
 def channel_run(folder, oxide_peak_volts=1.812, drop=None, period=2 * US):
     """A channel run folder whose figures are known.
 
-    The synthetic cycle of edge_corners moves with the period to the seventh
-    cycle, where it stands in a 2 us run.
+    The synthetic cycle of edge_corners moves with the period to the fifth
+    cycle of the run.
     """
     vdd, vr = 1.8, 0.9
-    falls = [period * k for k in range(1, 9)]
-    corners = strobe_corners([f + 0.001 * US for f in falls], stop=8 * period + 0.1 * US)
-    shift = 6.5 * period - 13 * US
+    falls = [period * k for k in range(1, 7)]
+    corners = strobe_corners([f + 0.001 * US for f in falls], stop=6 * period + 0.1 * US)
+    shift = 4.5 * period - 13 * US
     time = sorted(set(grid(corners)) | {t + shift for t in edge_waves(vr)[0]})
     sample = piecewise(corners, time)
-    # the output steps from +0.48 V to -0.48 V 100 ns into the fifth cycle with dC
-    vod = steps(time, [(0.0, 0.48), (4 * period + 0.1 * US, -0.48)])
-    dcff = steps(time, [(0.0, 200.0), (4 * period + 0.1 * US, -200.0)])
+    # the output steps from +0.48 V to -0.48 V 100 ns into the fourth cycle with dC
+    vod = steps(time, [(0.0, 0.48), (3 * period + 0.1 * US, -0.48)])
+    dcff = steps(time, [(0.0, 200.0), (3 * period + 0.1 * US, -200.0)])
     columns = {
         "time": time, "v(sample)": sample,
         "v(outp)": [0.9 + v / 2 for v in vod], "v(outn)": [0.9 - v / 2 for v in vod],
@@ -305,14 +305,14 @@ def channel_run(folder, oxide_peak_volts=1.812, drop=None, period=2 * US):
                        ("p2", "v(xbench.xdut.p2)"), ("mass", "v(mass)"), ("ref", "v(xbench.xdut.ref)"),
                        ("stp", "v(stp)"), ("stn", "v(stn)")):
         points = [(t + shift, v) for t, v in edge_corners(vr)[role]]
-        points = [(0.0, points[0][1])] + points + [(8 * period + 0.1 * US, points[-1][1])]
+        points = [(0.0, points[0][1])] + points + [(6 * period + 0.1 * US, points[-1][1])]
         columns[name] = piecewise(points, time)
     if drop:
         del columns[drop]
     write_wrdata(folder / channel.WAVE_FILE, "time", columns)
 
     # oxide nodes: every node at 0.9 V except one gate that peaks inside the last cycle
-    oxide_time = [7 * period - 0.05 * US, 7.25 * period, 7.5 * period, 8 * period + 0.05 * US]
+    oxide_time = [5 * period - 0.05 * US, 5.25 * period, 5.5 * period, 6 * period + 0.05 * US]
     vectors = {node for name in channel.SWITCHES for node in channel.switch_nodes(name).values()}
     vectors |= {node for name in channel.DRIVERS for node in channel.driver_nodes(name).values()}
     oxide = {"time": oxide_time}
@@ -332,8 +332,8 @@ def test_channel_post_on_a_known_run(tmp_path, monkeypatch, capsys):
     assert float(printed["power_mw"]) == pytest.approx(1e3 * (1.8 * 150e-6 + 0.9 * 2e-6), rel=1e-5)
     # hold_n's gate sits 1.812 V above its a node at 15 us; the 2.9 V points lie outside
     assert float(printed["oxide_excess_mv"]) == pytest.approx(12.0, abs=1e-3)
-    assert float(printed["tsample4"]) == pytest.approx(8.001 * US, rel=1e-5)
-    assert float(printed["vod8"]) == pytest.approx(-0.48)
+    assert float(printed["tsample3"]) == pytest.approx(6.001 * US, rel=1e-5)
+    assert float(printed["vod6"]) == pytest.approx(-0.48)
     assert float(printed["gap12_ns"]) == pytest.approx(20.0, rel=1e-4)
 
 
@@ -343,8 +343,8 @@ def test_channel_post_windows_follow_the_period(tmp_path, monkeypatch, capsys):
     channel.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["period_us"]) == pytest.approx(8.0)
-    assert float(printed["tsample8"]) == pytest.approx(64.001 * US, rel=1e-6)
-    # the peak at 7.5 periods lies inside the last cycle, the ends outside it
+    assert float(printed["tsample6"]) == pytest.approx(48.001 * US, rel=1e-6)
+    # the peak at 5.5 periods lies inside the last cycle, the ends outside it
     assert float(printed["oxide_excess_mv"]) == pytest.approx(12.0, abs=1e-3)
 
 
@@ -510,10 +510,10 @@ def test_settle_post_fails_on_a_missing_vector(tmp_path, monkeypatch):
 # offset
 
 def offset_run(folder, zero_output, full_output, full_dc=200.0):
-    corners = strobe_corners([2.001 * US, 4.001 * US, 6.001 * US, 8.001 * US, 10.001 * US], stop=10.1 * US)
+    corners = strobe_corners([2.001 * US, 4.001 * US, 6.001 * US], stop=6.1 * US)
     time = grid(corners)
-    dcff = steps(time, [(0.0, 0.0), (6.1 * US, full_dc)])
-    vod = steps(time, [(0.0, zero_output), (6.1 * US, full_output)])
+    dcff = steps(time, [(0.0, 0.0), (4.1 * US, full_dc)])
+    vod = steps(time, [(0.0, zero_output), (4.1 * US, full_output)])
     write_wrdata(folder / offset.WAVE_FILE, "time", {
         "time": time, "v(sample)": piecewise(corners, time), "v(outp)": [0.9 + v / 2 for v in vod],
         "v(outn)": [0.9 - v / 2 for v in vod], "v(vdd)": [1.8] * len(time), "v(dcff)": dcff})
@@ -526,8 +526,8 @@ def test_offset_post_keeps_the_sign(tmp_path, monkeypatch, capsys, zero, expecte
     offset.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["offset_ff"]) == pytest.approx(expected, rel=1e-5)
-    assert float(printed["tzero"]) == pytest.approx(6.001 * US, rel=1e-6)
-    assert float(printed["tfull"]) == pytest.approx(10.001 * US, rel=1e-6)
+    assert float(printed["tzero"]) == pytest.approx(4.001 * US, rel=1e-6)
+    assert float(printed["tfull"]) == pytest.approx(6.001 * US, rel=1e-6)
 
 
 def test_offset_post_fails_when_the_samples_miss_the_steps(tmp_path, monkeypatch):
@@ -574,8 +574,8 @@ def test_startup_cycle_without_any_later_fall():
 
 
 def test_startup_post_counts_cycles(tmp_path, monkeypatch, capsys):
-    falls = [2 * US * k + 0.001 * US for k in range(3, 41)]
-    corners = strobe_corners(falls, stop=80.1 * US)
+    falls = [2 * US * k + 0.001 * US for k in range(3, 31)]
+    corners = strobe_corners(falls, stop=60.1 * US)
     time = grid(corners, step=100 * NS)
     cycle_of = [int((t - 0.1 * US) / (2 * US)) + 1 for t in time]
     vod = [0.48 * (1 - 0.2 ** (c - 2)) if c > 2 else 0.0 for c in cycle_of]
@@ -589,8 +589,8 @@ def test_startup_post_counts_cycles(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     # cycle 7 is the first within 1e-3 of the final output (0.2 ** 5 = 3.2e-4)
     assert "cycles = 7" in out.splitlines()
-    assert out.count("tsample = ") == 40
-    assert out.count("vodk = ") == 38
+    assert out.count("tsample = ") == 30
+    assert out.count("vodk = ") == 28
 
 
 def test_startup_post_fails_without_the_wave(tmp_path, monkeypatch):
