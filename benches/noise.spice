@@ -49,8 +49,7 @@ bislandp islandp 0 v = v(vgp1) - v(share_c2) * v(xp1.c2p) - v(share_c2x) * v(xp1
 bislandn islandn 0 v = v(vgn1) - v(share_c2) * v(xp1.c2n) - v(share_c2x) * v(xp1.c2xn)
 + - v(share_plate) * v(mass1) - v(share_ref) * v(xp1.ref)
 
-.tran 1n {1.5 * period + 1u} 0 20n
-.options sparse
+.tran 1n {1.5 * period + 0.5u} 0 20n
 
 .control
 set wr_singlescale
@@ -58,6 +57,10 @@ set wr_vecnames
 set numdgt = 10
 run
 wrdata noise_tran.txt v(vr2) v(vdd) v(range2)
+
+* Switch to the sparse solver for the small-signal runs only. KLU breaks
+* .noise, and the transient runs a third faster with it.
+option sparse
 
 * hold every bootstrap top where the transient left it
 let last = length(time) - 1

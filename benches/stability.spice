@@ -1,7 +1,7 @@
 hosta-charge channel: loop margins in the transfer and reset phases
 .include static_pair.spice
 
-.tran 1n {1.5 * period + 1u} 0 20n
+.tran 1n {1.5 * period + 0.5u} 0 20n
 
 .control
 set wr_singlescale

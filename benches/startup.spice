@@ -23,7 +23,7 @@ vdc dcff 0 200
 xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp stn vdd 0 bench_fixture
 
 * every node starts at 0 V
-.tran 1n {30 * period + 100n} 0 20n uic
+.tran 1n {28 * period + 100n} 0 20n uic
 
 * nodes that the measurement reads
 .save v(sample) v(outp) v(outn) v(vdd) v(xbench.vcm)

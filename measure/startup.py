@@ -5,7 +5,7 @@ from measure.table import main_guard, report, run_folder
 from measure.wave import value_at
 
 WAVE_FILE = "startup_wave.txt"
-CYCLES = 30
+CYCLES = 28
 
 # Sample window of a cycle, in clock periods from its end
 SEARCH_FROM = 0.75

@@ -574,8 +574,8 @@ def test_startup_cycle_without_any_later_fall():
 
 
 def test_startup_post_counts_cycles(tmp_path, monkeypatch, capsys):
-    falls = [2 * US * k + 0.001 * US for k in range(3, 31)]
-    corners = strobe_corners(falls, stop=60.1 * US)
+    falls = [2 * US * k + 0.001 * US for k in range(3, 29)]
+    corners = strobe_corners(falls, stop=56.1 * US)
     time = grid(corners, step=100 * NS)
     cycle_of = [int((t - 0.1 * US) / (2 * US)) + 1 for t in time]
     vod = [0.48 * (1 - 0.2 ** (c - 2)) if c > 2 else 0.0 for c in cycle_of]
@@ -589,8 +589,8 @@ def test_startup_post_counts_cycles(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     # cycle 7 is the first within 1e-3 of the final output (0.2 ** 5 = 3.2e-4)
     assert "cycles = 7" in out.splitlines()
-    assert out.count("tsample = ") == 30
-    assert out.count("vodk = ") == 28
+    assert out.count("tsample = ") == 28
+    assert out.count("vodk = ") == 26
 
 
 def test_startup_post_fails_without_the_wave(tmp_path, monkeypatch):
