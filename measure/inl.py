@@ -7,7 +7,7 @@ from measure.wave import value_at
 WAVE_FILE = "inl_wave.txt"
 POINTS = 11
 FIRST_EDGE = 4
-EDGES_PER_POINT = 2
+EDGES_PER_POINT = 1
 
 
 def inl_pct(capacitances, outputs):

@@ -372,11 +372,11 @@ def test_channel_post_fails_on_a_garbled_oxide_file(tmp_path, monkeypatch):
 # INL
 
 def sweep_run(folder, bow=0.0):
-    """An INL run: 26 strobe falls, dC steps 100 ns into every second cycle from the fourth."""
-    falls = [2 * US * k + 0.001 * US for k in range(1, 26)]
-    corners = strobe_corners(falls, stop=48.1 * US)
+    """An INL run: 14 strobe falls, dC steps 100 ns into every cycle from the fifth."""
+    falls = [2 * US * k + 0.001 * US for k in range(1, 15)]
+    corners = strobe_corners(falls, stop=28.1 * US)
     time = grid(corners)
-    levels = [(0.0, -200.0)] + [(8.1 * US + 4 * US * k, -160.0 + 40 * k) for k in range(10)]
+    levels = [(0.0, -200.0)] + [(8.1 * US + 2 * US * k, -160.0 + 40 * k) for k in range(10)]
     dcff = steps(time, levels)
     vod = [2.4e-3 * c + bow * c * c for c in dcff]
     write_wrdata(folder / inl.WAVE_FILE, "time", {
@@ -391,14 +391,14 @@ def test_inl_samples_take_the_last_fall_of_each_point(tmp_path):
     assert outputs == pytest.approx([2.4e-3 * (-200 + 40 * k) for k in range(11)])
 
 
-def test_inl_sweep_edges_are_4_to_24():
-    corners = strobe_corners([2 * US * k for k in range(1, 26)])
+def test_inl_sweep_edges_are_4_to_14():
+    corners = strobe_corners([2 * US * k for k in range(1, 16)])
     time = grid(corners)
-    edge_of = steps(time, [(0.0, 0.0)] + [(2 * US * k + 0.1 * US, float(k + 1)) for k in range(25)])
+    edge_of = steps(time, [(0.0, 0.0)] + [(2 * US * k + 0.1 * US, float(k + 1)) for k in range(15)])
     rows = inl.sweep_samples(time, piecewise(corners, time), edge_of, edge_of, 0.9)
-    assert [edge for edge, _, _, _ in rows] == [4 + 2 * k for k in range(11)]
+    assert [edge for edge, _, _, _ in rows] == [4 + k for k in range(11)]
     # the value on the output is the count of falls passed, so it matches the edge
-    assert [output for _, _, _, output in rows] == pytest.approx([4 + 2 * k for k in range(11)])
+    assert [output for _, _, _, output in rows] == pytest.approx([4 + k for k in range(11)])
 
 
 def test_inl_post_prints_every_sample_and_the_figure(tmp_path, monkeypatch, capsys):
