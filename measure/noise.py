@@ -242,9 +242,9 @@ def terms(run):
             "total": math.sqrt(reset ** 2 + transfer ** 2 + floating ** 2)}
 
 
-def breakdown(folder):
-    """The noise terms of a run folder in fF rms of dC, by name; they add in power."""
-    parts = terms(read_run(folder, run_temperature()))
+def breakdown(folder, celsius):
+    """The noise terms of a run folder at a temperature in fF rms of dC, by name; they add in power."""
+    parts = terms(read_run(folder, celsius))
     return {name: parts[name] for name in ("reset", "transfer", "floating") if parts[name] > 0}
 
 

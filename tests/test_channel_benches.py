@@ -769,7 +769,7 @@ ISLAND_FF = 3550 + 10 + 360 + 21 + 1000 + 1000 + 20
 def test_noise_breakdown_of_a_known_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     noise_run(tmp_path)
-    terms = noise.breakdown(str(tmp_path))
+    terms = noise.breakdown(str(tmp_path), 105.0)
     island = ISLAND_FF * 1e-15
     sensitivity = 2 * 0.9 / 745e-15
     assert terms["reset"] == pytest.approx(1e15 * island * 7.4e-5 / 745e-15 / sensitivity)
@@ -778,16 +778,16 @@ def test_noise_breakdown_of_a_known_run(tmp_path, monkeypatch):
     assert terms["floating"] == pytest.approx(1e15 * charge / (2 * 0.9))
     # halving vr doubles every term
     noise_run(tmp_path, vr=0.45)
-    assert noise.breakdown(str(tmp_path))["transfer"] == pytest.approx(2 * terms["transfer"])
-    assert noise.breakdown(str(tmp_path))["floating"] == pytest.approx(2 * terms["floating"])
+    assert noise.breakdown(str(tmp_path), 105.0)["transfer"] == pytest.approx(2 * terms["transfer"])
+    assert noise.breakdown(str(tmp_path), 105.0)["floating"] == pytest.approx(2 * terms["floating"])
 
 
 def test_noise_high_range_doubles_the_transfer_part_and_drops_the_floating_one(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     noise_run(tmp_path)
-    low = noise.breakdown(str(tmp_path))
+    low = noise.breakdown(str(tmp_path), 105.0)
     noise_run(tmp_path, high=True)
-    high = noise.breakdown(str(tmp_path))
+    high = noise.breakdown(str(tmp_path), 105.0)
     assert high["transfer"] == pytest.approx(low["transfer"] * (745 + 750) / 745)
     assert high["reset"] == pytest.approx(low["reset"])
     assert "floating" not in high
@@ -806,7 +806,7 @@ def test_noise_post_prints_the_island_and_noise_figures(tmp_path, monkeypatch, c
     assert float(printed["island_switch_ff"]) == pytest.approx(21.0)
     assert float(printed["island_ff"]) == pytest.approx(ISLAND_FF)
     assert float(printed["c2x_plate_ff"]) == pytest.approx(77.0)
-    terms = noise.breakdown(str(tmp_path))
+    terms = noise.breakdown(str(tmp_path), 105.0)
     total = math.sqrt(terms["reset"] ** 2 + terms["transfer"] ** 2 + terms["floating"] ** 2)
     assert float(printed["noise_ff"]) == pytest.approx(total, rel=1e-5)
 
