@@ -66,15 +66,22 @@ def figure_table(spec):
     return lines
 
 
-def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: table.py RUN_SPEC_FOLDER OUTPUT COMMIT")
-    spec, output, commit = sys.argv[1:]
+def sim_run(arguments, script, target):
+    """The run folder, output and commit of a table script's command line, and the day of the run."""
+    if len(arguments) != 3:
+        sys.exit(f"usage: {script} RUN_SPEC_FOLDER OUTPUT COMMIT")
+    spec, output, commit = arguments
     table_md = os.path.join(spec, "table.md")
     if not os.path.isfile(table_md):
-        sys.exit(f"{table_md}: no such file; run make crossings first")
+        sys.exit(f"{table_md}: no such file; run make {target} first")
     day = datetime.date.fromtimestamp(os.path.getmtime(table_md)).isoformat()
-    print(f"crossings: reading {spec}")
+    print(f"{target}: reading {spec}")
+    return spec, output, commit, day
+
+
+def main():
+    spec, output, commit, day = sim_run(sys.argv[1:], "table.py", "crossings")
+    table_md = os.path.join(spec, "table.md")
     with open(table_md, encoding="utf-8") as handle:
         verdicts = [line.rstrip("\n") for line in handle if line.startswith("|")]
 

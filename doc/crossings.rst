@@ -3,7 +3,7 @@ Crossings
 
 .. This file is written by crossings/table.py from the run folder of make crossings.
 
-These figures come from `make crossings` of 2026-12-23 on commit 06884cb, which runs `signoff sim crossings/crossings.toml` on the block benches and the channel bench at the crossings of the specification's ranges that no locked corner holds. Drawn cells are simulated extracted, as in signoff/hosta_charge.toml.
+These figures come from `make crossings` of 2026-12-23 on commit 61cc01f, which runs `signoff sim crossings/crossings.toml` on the block benches and the channel bench at the crossings of the specification's ranges that no locked corner holds. Drawn cells are simulated extracted, as in signoff/hosta_charge.toml.
 
 .. list-table::
    :header-rows: 1
@@ -32,24 +32,29 @@ The table below is signoff's own table of the rows at these crossings. gain_tt a
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Sensitivity, differential output per fF of ΔC, typical | at least 2.28, at most 2.52 | 2.6958 | mV/fF | ss_caplow_cold | 2.2119 | 2.6958 | missed on the schematic |
-   | Sensitivity, differential output per fF of ΔC | at least 2, at most 2.9 | 2.6958 | mV/fF | ss_caplow_cold | 2.2119 | 2.6958 | met on the schematic |
-   | Differential phase margin with the phase-2 load | at least 60 | 88.155 | deg | ff_low_cold | 88.155 | 88.646 | met on the schematic |
-   | CMFB phase margin with the phase-2 load | at least 50 | 81.379 | deg | ss_caplow_cold | 81.379 | 90.218 | met on the schematic |
-   | Supply power from vdd, vr and ibias | at most 1 | 0.32304 | mW | ff_caphigh_hot | 0.23634 | 0.32304 | met on the schematic |
-   | Differential phase margin in the reset phase, through the virtual-ground switch | at least 45 | 80.925 | deg | ss_caplow_cold | 80.925 | 83.443 | met on the schematic |
+   | Sensitivity, differential output per fF of ΔC, typical | at least 2.28, at most 2.52 | 2.6976 | mV/fF | ff_low_cold | 2.2121 | 2.6976 | missed on the schematic |
+   | Sensitivity, differential output per fF of ΔC | at least 2, at most 2.9 | 2.6976 | mV/fF | ff_low_cold | 2.2121 | 2.6976 | met on the schematic |
+   | Differential phase margin with the phase-2 load | at least 60 | 88.214 | deg | ff_low_cold | 88.214 | 88.717 | met on the schematic |
+   | CMFB phase margin with the phase-2 load | at least 50 | 81.401 | deg | ss_caplow_cold | 81.401 | 90.21 | met on the schematic |
+   | Supply power from vdd, vr and ibias | at most 1 | 0.32665 | mW | ff_caphigh_hot | 0.23698 | 0.32665 | met on the schematic |
+   | Differential phase margin in the reset phase, through the virtual-ground switch | at least 45 | 81.778 | deg | ss_caplow_cold | 81.778 | 83.792 | met on the schematic |
    | Lowest input-pair gm over an input common mode of 0.82 V to 1.0 V, against gm at 0.90 V | at least 0.8 | 0.97279 |  | ss_caplow_cold | 0.97279 | 0.98345 | met |
    | Bootstrapped switch on-resistance over nodes of 0.55 V to 1.25 V | at most 500 | 366.08 | ohm | ss_caplow_hot | 145.46 | 366.08 | met |
-   | Mass and reference drive error 200 ns after p1 falls, 0.01 % of vr | at most 90 | 6.71 | uV | ff_caphigh_hot | 1.5397 | 6.71 | met on the schematic |
-   | Mass rise, 10 % to 90 % | at most 20 | 5.5645 | ns | ss_caplow_hot | 2.471 | 5.5645 | met on the schematic |
-   | Reference fall, 10 % to 90 % | at most 20 | 6.5462 | ns | ss_caplow_hot | 2.8274 | 6.5462 | met on the schematic |
-   | Mass rise against reference fall at 50 % | at least -5, at most 5 | -1.3705 | ns | ss_caplow_cold | -1.3705 | -1.0351 | met on the schematic |
-   | Largest gate-oxide voltage of the six switches and two drivers in the channel, less vdd, over the last cycle | at most 20 | 18.042 | mV | ff_low_cold | 9.8397 | 18.042 | met on the schematic |
-   | Non-overlap gap from p1 falling to p2 rising | at least 5, at most 30 | 8.6121 | ns | ff_caphigh_cold | 8.6121 | 23.401 | met on the schematic |
-   | Non-overlap gap from p2 falling to p1e rising | at least 5, at most 30 | 8.789 | ns | ff_caphigh_cold | 8.789 | 18.793 | met on the schematic |
-   | p1e falls before p1 | at least 1 | 2.4318 | ns | ff_caphigh_cold | 2.4318 | 5.3566 | met on the schematic |
-   | Sample strobe falls before p2 falls | at least 2, at most 6 | 2.917 | ns | ff_caphigh_hot | 2.917 | 4.8777 | met on the schematic |
-   | C2 and Cref against 750 fF and 1 pF | at most 1 | 13.534 | % | ff_caphigh_cold | 12.493 | 13.534 | missed |
+   | Mass and reference drive error 200 ns after p1 falls, 0.01 % of vr | at most 90 | 7.0388 | uV | ff_caphigh_hot | 1.5712 | 7.0388 | met on the schematic |
+   | Mass rise, 10 % to 90 % | at most 20 | 5.544 | ns | ss_caplow_hot | 2.4295 | 5.544 | met on the schematic |
+   | Reference fall, 10 % to 90 % | at most 20 | 6.5892 | ns | ss_caplow_hot | 2.8745 | 6.5892 | met on the schematic |
+   | Mass rise against reference fall at 50 % | at least -5, at most 5 | -1.2542 | ns | ff_caphigh_hot | -1.2542 | -0.9712 | met on the schematic |
+   | Largest gate-oxide voltage of the ten switches and two drivers in the channel, less vdd, over the last cycle | at most 20 | 15.31 | mV | ss_caplow_cold | 9.7639 | 15.31 | met on the schematic |
+   | Non-overlap gap from p1 falling to p2 rising | at least 5, at most 30 | 8.7958 | ns | ff_caphigh_cold | 8.7958 | 23.916 | met on the schematic |
+   | Non-overlap gap from p2 falling to p1e rising | at least 5, at most 30 | 8.8692 | ns | ff_caphigh_cold | 8.8692 | 18.924 | met on the schematic |
+   | p1e falls before p1 | at least 1 | 2.5132 | ns | ff_caphigh_cold | 2.5132 | 5.5558 | met on the schematic |
+   | Sample strobe falls before p2 falls | at least 2, at most 6 | 5.0112 | ns | ss_caplow_cold | 3.005 | 5.0112 | met on the schematic |
+   | C2, C2X and Cref against 750 fF, 750 fF and 1 pF | at most 1 | 13.441 | % | ff_caphigh_cold | 12.532 | 13.441 | missed |
+   | Sensitivity in the high range, half of the gain row's band | at least 1, at most 1.45 | 1.3577 | mV/fF | ss_caplow_cold range=1 | 1.1018 | 1.3577 | met on the schematic |
+   | Largest gate-oxide voltage of the ten switches and two drivers, less vdd, in the high range | at most 20 | 15.655 | mV | ss_caplow_cold range=1 | 9.8305 | 15.655 | met on the schematic |
+   | Worst misalignment of the edges of every complementary clock pair, high range | at most 50 | 43.386 | ps | ff_low_cold range=1 | 15.031 | 43.386 | met on the schematic |
+   | Sensitivity at 125 kS/s and 2.5 µA, the slowest rate | at least 2, at most 2.9 | 2.6965 | mV/fF | ff_low_cold ibias=2.5u period=8u | 2.2112 | 2.6965 | met on the schematic |
+   | Supply power from vdd, vr and ibias at 125 kS/s and 2.5 µA | at most 0.1 | 0.09162 | mW | ff_caphigh_hot ibias=2.5u period=8u | 0.058874 | 0.09162 | met on the schematic |
 
 Block figures
 -------------
@@ -264,40 +269,40 @@ phase
      - ff_caphigh_cold
      - ff_caphigh_hot
    * - gap12_ns
-     - 18.89
-     - 23.4
-     - 11.67
-     - 17.42
-     - 8.612
-     - 15.81
+     - 19.55
+     - 23.92
+     - 12
+     - 17.68
+     - 8.796
+     - 15.98
    * - gap21_ns
-     - 18.79
-     - 18.74
-     - 14.26
-     - 13.63
-     - 8.789
-     - 10.31
+     - 18.92
+     - 18.92
+     - 14.35
+     - 13.73
+     - 8.869
+     - 10.39
    * - p1e_lead_ns
-     - 5.357
-     - 4.433
-     - 3.651
-     - 3.052
-     - 2.432
-     - 2.566
+     - 5.556
+     - 4.602
+     - 3.788
+     - 3.17
+     - 2.513
+     - 2.653
    * - strobe_lead_ns
-     - 4.878
-     - 4.557
-     - 3.498
-     - 3.403
-     - 2.935
-     - 2.917
+     - 5.011
+     - 4.702
+     - 3.592
+     - 3.504
+     - 3.005
+     - 3.005
    * - idd_ua
-     - 1.264
-     - 1.457
-     - 1.305
-     - 3.428
-     - 1.944
-     - 6.4
+     - 1.603
+     - 1.811
+     - 1.646
+     - 4.382
+     - 2.372
+     - 8.101
 
 cap_values
 ~~~~~~~~~~
@@ -313,31 +318,31 @@ cap_values
      - ff_caphigh_cold
      - ff_caphigh_hot
    * - c2p_ff
-     - 657.1
-     - 657.1
-     - 657.1
-     - 657.1
-     - 851.5
-     - 851.5
+     - 656.4
+     - 656.4
+     - 656.4
+     - 656.4
+     - 850.8
+     - 850.8
    * - c2n_ff
-     - 657.1
-     - 657.1
-     - 657.1
-     - 657.1
-     - 851.5
-     - 851.5
+     - 656.4
+     - 656.4
+     - 656.4
+     - 656.4
+     - 850.8
+     - 850.8
    * - crefp_ff
-     - 875.1
-     - 875.1
-     - 875.1
-     - 875.1
+     - 875
+     - 875
+     - 875
+     - 875
      - 1134
      - 1134
    * - crefn_ff
-     - 875.1
-     - 875.1
-     - 875.1
-     - 875.1
+     - 875
+     - 875
+     - 875
+     - 875
      - 1134
      - 1134
 
@@ -355,26 +360,26 @@ stability
      - ff_caphigh_cold
      - ff_caphigh_hot
    * - pm_diff_deg
-     - 88.65
+     - 88.72
+     - 88.28
      - 88.21
-     - 88.16
-     - 88.25
-     - 88.29
-     - 88.43
+     - 88.3
+     - 88.34
+     - 88.47
    * - pm_cm_deg
-     - 81.38
-     - 90.12
-     - 88.92
-     - 90.12
-     - 90.05
-     - 90.22
+     - 81.4
+     - 90.11
+     - 88.91
+     - 90.11
+     - 90.04
+     - 90.21
    * - pm_reset_deg
-     - 80.93
-     - 81.33
-     - 81.43
-     - 81.66
-     - 83.29
-     - 83.44
+     - 81.78
+     - 82.08
+     - 81.9
+     - 81.8
+     - 83.79
+     - 83.79
 
 channel
 ~~~~~~~
@@ -390,51 +395,51 @@ channel
      - ff_caphigh_cold
      - ff_caphigh_hot
    * - sens_mv_ff
-     - 2.696
+     - 2.697
      - 2.695
+     - 2.698
      - 2.696
-     - 2.694
-     - 2.212
+     - 2.213
      - 2.212
    * - power_mw
-     - 0.2363
-     - 0.248
-     - 0.2367
-     - 0.2517
-     - 0.3031
-     - 0.323
+     - 0.237
+     - 0.2487
+     - 0.2374
+     - 0.2534
+     - 0.3041
+     - 0.3266
    * - mass_rise_ns
-     - 4.36
-     - 5.564
-     - 3.336
-     - 4.248
-     - 2.471
-     - 3.225
+     - 4.303
+     - 5.544
+     - 3.315
+     - 4.214
+     - 2.429
+     - 3.193
    * - ref_fall_ns
-     - 4.567
-     - 6.546
-     - 3.497
-     - 4.819
-     - 2.827
-     - 4.191
+     - 4.666
+     - 6.589
+     - 3.543
+     - 4.839
+     - 2.875
+     - 4.246
    * - edge_skew_ns
-     - -1.37
-     - -1.321
-     - -1.123
-     - -1.035
-     - -1.258
-     - -1.292
+     - -1.246
+     - -1.246
+     - -1.033
+     - -0.9712
+     - -1.218
+     - -1.254
    * - drive_err_uv
-     - 3.553
-     - 5.227
-     - 1.54
-     - 4.08
-     - 1.897
-     - 6.71
+     - 3.765
+     - 5.786
+     - 1.571
+     - 4.214
+     - 2.055
+     - 7.039
    * - vicm_excursion_mv
-     - 93.82
-     - 73.37
-     - 98.67
-     - 76.51
-     - 122.7
-     - 88.04
+     - 83.06
+     - 67.49
+     - 87.83
+     - 68.78
+     - 111.8
+     - 79.71

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day, on commit b6b4a46 and again on commit 06884cb after every measurement moved into Python. The figures quoted here are the same in both runs to the interpolation step, and doc/crossings.rst holds the second. "Model CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit 78bac56, the first with the real-number model and with every bench measured in Python, whose channel rows are given in the datasheet (doc/datasheet.md).
+This table follows the findings of the two design reviews of the plan, and the cases that later work found. For each it gives the fix as built, the test or run that covers it, and what that run showed. "CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit b6b4a46: `make layout`, `make capm-check`, and `signoff run` of signoff/hosta_charge.toml, ota.toml, sc_cmfb.toml, tg_switch.toml and cap_array.toml. In its channel rows the four drawn cells (ota, sc_cmfb, tg_switch, cap_array) are extracted (C only) and phase_generator and excitation_driver are schematics, which signoff reports as "on the schematic". The corners are tt, ss_cold, ss_hot, ff_cold and ff_hot. "Block run" is a `signoff sim signoff/hosta_charge.toml BENCH --corner CORNER` of one bench on the same commit. "Crossing run" is the `make crossings` of the same day, on commit b6b4a46 and again on commit 06884cb after every measurement moved into Python. The figures quoted here are the same in both runs to the interpolation step. doc/crossings.rst now holds a later run on the sources of commit 61cc01f, made after the range mode, which the findings beyond the specification quote. "Model CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit 78bac56, the first with the real-number model and with every bench measured in Python, whose channel rows are given in the datasheet (doc/datasheet.md).
 
 Findings of the first review
 ----------------------------
@@ -168,6 +168,46 @@ Findings of the review of the layout and model plan
      - The cap_array row offset.
      - CI run: within −0.407 fF and +0.380 fF (mean ± 3σ of 30 samples at −40 °C and 105 °C). Extracted coupling ref to vgp 55.81 fF against ref to vgn 55.86 fF (`signoff extract`).
 
+Findings of the review of the steps beyond the specification
+------------------------------------------------------------
+
+"Range CI run" is the `.ci/run` of 2026-12-23 on a clean clone of commit 3a5b0e8, the first with the range mode, the rate scaling and the loaded clock lines. In it every configuration ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 8 24 20 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix as built
+     - Test or run
+     - What it showed
+   * - 20
+     - A range gate outside the phase generator would let p2x rise after p2xb falls, on unloaded lines, which pulls a bootstrapped switch's gate below vss
+     - serious
+     - range is buffered inside phase_generator and gates phase2 in a NAND ahead of a copy of the p2 chain (split, latch, predrivers, drivers, cancel devices and 32 fF line capacitors). The p2xb predriver has the p2b size, because the switches load clkb more than clk, and the NAND's devices are 1.4 µm so that p2x keeps time with p2 (doc/failures/phase_generator-range-copy.rst). Every clock line of the top level carries its estimated wire load, and the NMOS of the delay1 stage is 1.5 µm so that p1 rises 0.32 ns after p1e on the loaded lines (doc/failures/phase_generator-loaded-p1-lag.rst).
+     - Rows pair_skew (phase bench, every complementary pair, range high, reltol 1e-5) and oxide_stress_x2 (all ten switches and both drivers, range high) at every corner, and oxide_stress in the low range.
+     - Range CI run: pair_skew 15.3 ps to 36.4 ps (ff_cold) against 50 ps, oxide_stress_x2 10.6 mV to 12.4 mV, oxide_stress 10.6 mV to 12.5 mV (ss_cold), where the excitation drivers set the figure. p2x rises within 0.09 ns and falls within 0.03 ns of p2, and in the low range it stays within 0.25 mV of vss. Crossing run on the sources of commit 61cc01f: pair_skew at most 43.4 ps (ff at 1.62 V, −40 °C), oxide_stress_x2 at most 15.7 mV and oxide_stress at most 15.3 mV (ss with cap low, −40 °C).
+   * - 21
+     - Once the macro is drawn, top-level wiring and a coupling difference onto vgp and vgn would reach no row but inl
+     - serious
+     - Not built yet. The macro is the last step of the plan. Until then every clock line carries its estimate in charge_amplifier and static_channel (65 fF on p1 and p1b, 40 fF on p1e and p1eb, 55 fF on p2 and p2b, 45 fF on p2x and p2xb, 10 fF on sample), and the phase rows, oxide_stress and the channel rows are judged with them.
+     - The macro's own rows are not built. The phase rows and the channel rows with the estimated loads.
+     - Range CI run: gap_p1_p2 at least 8.78 ns and gap_p2_p1 at least 7.14 ns (ff_cold), early_reset at least 2.03 ns (ff_cold), strobe_lead 3.03 ns to 4.98 ns, all with the loads.
+   * - 22
+     - In the low range the floating c2x nets hand almost any charge that reaches them to C2
+     - moderate
+     - The array gives c2xp and c2xn one track each in its middle row gap, mirror images of each other with equal neighbours, and their extracted couplings match within 0.005 fF. hold_x and transfer_x have their b terminals on c2x. The noise estimate adds the kT/C that hold_x leaves on the floating plates (doc/failures/noise-c2x-terms.rst). The top-level rules for the c2x lanes wait for the macro.
+     - The offset row at range low with the extension in place, and the noise row.
+     - Range CI run: offset −0.856 fF to +0.749 fF (mean ± 3σ of 30 samples at −40 °C) against ±2 fF, up from ±0.40 fF before the extension, because the mismatch of the hold_x switches now reaches C2. Noise 0.211 fF to 0.225 fF, of which the floating C2X term is 0.040 fF to 0.046 fF.
+   * - 23
+     - Unequal stator parasitics turn Δvicm into offset, ΔCstator·Δvicm/(2·vr)
+     - moderate
+     - The term is static and follows the MIM corner, so the hub's trim removes it. The datasheet gives the formula and the run below, so that a user can budget it. The sensor bench model takes a split of its parasitic between the stators.
+     - `make stator-offset`: the offset at ΔC = 0 with 1.1 and 0.9 pF and with 1.2 and 0.8 pF at every corner, written to doc/stator_offset.rst.
+     - On the sources of commit 3a5b0e8: with 1.2 and 0.8 pF, +6.59 fF at cap high, −5.79 fF to −5.87 fF at cap low and +0.69 fF at tt, linear in the split to 0.1 %. The implied Δvicm is −29.6 mV and +26.0 mV, against −28.4 mV and +29.7 mV from the model bench.
+
 Cases found in the later work
 -----------------------------
 
@@ -210,3 +250,9 @@ The OTA carries a 3 pF MIM load on each output, which the plan did not have, to 
 The sensor bench model carries a ΔC that changes during a run as the charge on a holding capacitor, because a behavioural current from ddt lost charge (doc/failures/sensor-ddt-charge.rst).
 
 The channel benches (but not startup) hold the CMFB node at its steady-state level for the first nanosecond, so the common mode does not settle through the measured cycles (doc/failures/channel-start-common-mode.rst).
+
+The array's 4 × 10 core keeps C2 in its outer rows and C2X in its inner rows, so that the vgp and vgn lanes are exact mirror images and each c2x net takes one track. Every group is still a common centroid, but a diagonal gradient no longer cancels between C2P and C2N. The offset row is set by CrefP and CrefN, which stay side by side in every row.
+
+The phase bench runs at reltol 1e-5, because at 1e-4 a pair's alignment moved by up to 14 ps against the pair_skew limit of 50 ps (doc/failures/phase_generator-skew-tolerance.rst).
+
+To keep CI within its budget with the rows of the modes, the channel bench runs 6 cycles, offset 3, startup 28 and inl one cycle a point after the first, the settle bench holds its stretched phases for five times their length, and the static benches of stability and noise run one and a half cycles. doc/failures/bench-cpu-growth.rst gives the check made for each. In the high range the model bench judges the gain alone and runs no sine record, and the model's planted fault is judged by model_gain_x2.

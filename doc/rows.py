@@ -10,6 +10,7 @@ CONFIGURATIONS = ["hosta_charge", "ota", "sc_cmfb", "tg_switch", "cap_array"]
 BLOCKS = {"rows": ("<!-- rows: written by doc/rows.py", "<!-- end of rows -->"),
           "modes": ("<!-- modes: written by doc/rows.py", "<!-- end of modes -->")}
 MODE_KEYS = ("range", "period", "ibias")
+MODE_BENCHES = ("range_change",)
 
 VIEWS = {
     "model": "model, parameters from the extracted core",
@@ -94,8 +95,9 @@ def view(configuration, row):
 
 
 def mode_row(row):
-    """A row of the range mode or the rate scaling, which sets one of their parameters."""
-    return any(key in row.get("at", {}) for key in MODE_KEYS)
+    """A row of the range mode or the rate scaling: it sets one of their parameters or changes the range."""
+    return (any(key in row.get("at", {}) for key in MODE_KEYS)
+            or row["figure"].split(".")[0] in MODE_BENCHES)
 
 
 def status(row, value):
@@ -140,7 +142,7 @@ def main():
             raise ValueError(f"{datasheet}: no {name} markers")
         block = f"{begin} from {label} -->\n" + "\n".join(lines) + f"\n{end}"
         text = pattern.sub(lambda _: block, text)
-        print(f"rows: wrote {len(lines) - 4} {name} rows into {datasheet}")
+        print(f"rows: wrote {len(lines) - 4} rows into the {name} table of {datasheet}")
     with open(datasheet, "w", encoding="utf-8") as handle:
         handle.write(text)
 

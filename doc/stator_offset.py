@@ -1,10 +1,9 @@
 """Write doc/stator_offset.rst from the run folder of `make stator-offset`."""
 
-import datetime
 import os
 import sys
 
-from crossings.table import read_figures
+from crossings.table import read_figures, sim_run
 
 CORNERS = [
     ("tt", "tt, 1.80 V, 27 °C, cap typical"),
@@ -34,14 +33,7 @@ def implied_step_mv(offset_ff, baseline_ff, split_pf):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: stator_offset.py RUN_SPEC_FOLDER OUTPUT COMMIT")
-    spec, output, commit = sys.argv[1:]
-    table_md = os.path.join(spec, "table.md")
-    if not os.path.isfile(table_md):
-        sys.exit(f"{table_md}: no such file; run make stator-offset first")
-    day = datetime.date.fromtimestamp(os.path.getmtime(table_md)).isoformat()
-    print(f"stator-offset: reading {spec}")
+    spec, output, commit, day = sim_run(sys.argv[1:], "stator_offset.py", "stator-offset")
 
     rows = []
     for corner, words in CORNERS:

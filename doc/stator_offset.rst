@@ -3,7 +3,7 @@ Offset with unequal stator parasitics
 
 .. This file is written by doc/stator_offset.py from the run folder of make stator-offset.
 
-These figures come from `make stator-offset` of 2026-12-23 on commit 3a5b0e8-dirty. It runs `signoff sim signoff/hosta_charge.toml offset --samples 0 --at stator_split=0.0,0.1p,0.2p` at the five corners, so every run is the nominal channel at ΔC = 0, with the four core cells extracted and no mismatch. A split of 0.1 pF puts 1.1 pF on stp and 0.9 pF on stn, and 0.2 pF puts 1.2 pF and 0.8 pF. Offsets are in fF of ΔC. The last two columns give the input common-mode step Δvicm that each offset change implies through −ΔCstator·Δvicm/(2·vr), with ΔCstator = Cstp − Cstn.
+These figures come from `make stator-offset` of 2026-12-23 on commit 3a5b0e8. It runs `signoff sim signoff/hosta_charge.toml offset --samples 0 --at stator_split=0.0,0.1p,0.2p` at the five corners, so every run is the nominal channel at ΔC = 0, with the four core cells extracted and no mismatch. A split of 0.1 pF puts 1.1 pF on stp and 0.9 pF on stn, and 0.2 pF puts 1.2 pF and 0.8 pF. Offsets are in fF of ΔC. The last two columns give the input common-mode step Δvicm that each offset change implies through −ΔCstator·Δvicm/(2·vr), with ΔCstator = Cstp − Cstn.
 
 .. list-table::
    :header-rows: 1

@@ -52,10 +52,12 @@ def test_values_grouped_by_row(tmp_path):
 
 
 def test_mode_rows_are_those_that_set_range_or_rate():
-    assert rows.mode_row({"name": "gain_x2", "at": {"range": 1}})
-    assert rows.mode_row({"name": "settle_lp", "at": {"period": "8u", "ibias": "2.5u"}})
-    assert not rows.mode_row({"name": "noise", "at": {"temp": 105}})
-    assert not rows.mode_row({"name": "gain"})
+    assert rows.mode_row({"name": "gain_x2", "figure": "channel.sens_mv_ff", "at": {"range": 1}})
+    assert rows.mode_row({"name": "settle_lp", "figure": "settle.settle_err_pct",
+                          "at": {"period": "8u", "ibias": "2.5u"}})
+    assert rows.mode_row({"name": "range_change", "figure": "range_change.invalid_samples"})
+    assert not rows.mode_row({"name": "noise", "figure": "noise.noise_ff", "at": {"temp": 105}})
+    assert not rows.mode_row({"name": "gain", "figure": "channel.sens_mv_ff"})
 
 
 def test_tables_split_the_rows_of_the_modes(tmp_path):

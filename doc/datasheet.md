@@ -52,8 +52,8 @@ The `range` pin selects the full scale. In the high range the transfer switches 
 
 | range | Full scale | Feedback capacitance | Sensitivity at tt | Gain band over the corners |
 | --- | --- | --- | --- | --- |
-| low | ±200 fF | C2, 750 fF | @GAIN_TT@ mV/fF | 2.0 to 2.9 mV/fF (gain row) |
-| high | ±400 fF | C2 + C2X, 1.5 pF | @GAIN_X2_TT@ mV/fF | 1.0 to 1.45 mV/fF (gain_x2 row) |
+| low | ±200 fF | C2, 750 fF | 2.437 mV/fF | 2.0 to 2.9 mV/fF (gain row) |
+| high | ±400 fF | C2 + C2X, 1.5 pF | 1.220 mV/fF | 1.0 to 1.45 mV/fF (gain_x2 row) |
 
 The hub holds `range` static, but a change is taken at any time. p2x is gated inside the phase generator, so a change in the middle of a transfer only cuts that transfer's p2x short or starts it late. The sample after a change may be wrong, and the one after it is valid. Discard one sample after every change of range. The range_change row judges this with a change in the middle of p2 in either direction, and counts every later sample that is not within 0.1 % FS of its range's settled output.
 
@@ -65,9 +65,9 @@ The channel runs at any clock from 125 kHz to 500 kHz with ibias scaled in propo
 
 | Clock | ibias | Samples | Supply power at tt |
 | --- | --- | --- | --- |
-| 500 kHz | 10 µA | 500 kS/s | @POWER@ mW (power row) |
+| 500 kHz | 10 µA | 500 kS/s | 0.276 mW (power row) |
 | 250 kHz | 5 µA | 250 kS/s | not run |
-| 125 kHz | 2.5 µA | 125 kS/s | @POWER_LP@ mW (power_lp row) |
+| 125 kHz | 2.5 µA | 125 kS/s | 0.070 mW (power_lp row) |
 
 The slowest point, 125 kS/s at 2.5 µA, is the one that is judged, because the OTA is then deepest in weak inversion and every hold lasts longest at 105 °C. The intermediate rate of 250 kS/s is not simulated.
 
@@ -75,7 +75,22 @@ The slowest point, 125 kS/s at 2.5 µA, is the one that is judged, because the O
 
 These rows are the project's own. The specification's rows keep range low and 500 kS/s. "Worst at" names the corner and the mode of the run.
 
-<!-- modes: written by doc/rows.py -->
+<!-- modes: written by doc/rows.py from the CI run of 2026-12-23 on a clean clone of commit 3a5b0e8 -->
+| Configuration | Row | Limit | Typical | Worst | Worst at | View | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hosta_charge | gain_x2 | 1 to 1.45 mV/fF | 1.22 | 1.359 mV/fF | ff_cold range=1 | extracted core | met |
+| hosta_charge | inl_x2 | at most 0.2 % FS | 0.01659 | 0.05425 % FS | ff_cold range=1 | extracted core | met |
+| hosta_charge | settle_x2 | at most 0.1 % FS | 0.009911 | 0.0327 % FS | ff_cold range=1 | extracted core | met |
+| hosta_charge | noise_x2 | at most 0.6 fF | 0.2313 | 0.2395 fF | ss_hot range=1 temp=105 | extracted core | met |
+| hosta_charge | oxide_stress_x2 | at most 20 mV | 10.9 | 12.41 mV | ss_cold range=1 | extracted core | met |
+| hosta_charge | pair_skew | at most 50 ps | 26.47 | 36.41 ps | ff_cold range=1 | schematic phase generator, extracted loads | met |
+| hosta_charge | range_change | at most 1 samples | 1 | 1 samples | tt | extracted core | met |
+| hosta_charge | gain_lp | 2 to 2.9 mV/fF | 2.436 | 2.7 mV/fF | ff_cold ibias=2.5u period=8u | extracted core | met |
+| hosta_charge | settle_lp | at most 0.1 % FS | 0.004377 | 0.05081 % FS | ff_hot ibias=2.5u period=8u | extracted core | met |
+| hosta_charge | power_lp | at most 0.1 mW | 0.06972 | 0.06972 mW | tt ibias=2.5u period=8u | extracted core | met |
+| hosta_charge | model_gain_x2 | at most 1 % | 0.03344 | 0.1336 % | ff_cold range=1 | model, parameters from the extracted core | met |
+
+Figures from the CI run of 2026-12-23 on a clean clone of commit 3a5b0e8.
 <!-- end of modes -->
 
 ## Ports
@@ -124,53 +139,53 @@ The stators connect to stp and stn, the proof mass to mass. The rows are taken w
 
     ΔC_offset = −ΔCstator·Δvicm / (2·vr),   ΔCstator = Cstp − Cstn
 
-Δvicm follows the MIM corner, about −30 mV at cap high and +27 mV at cap low, and is near zero at tt. The term is static, so the hub's offset trim removes it, but it must be budgeted. doc/stator_offset.rst gives the offset at ΔC = 0 of the extracted core with 1.1 and 0.9 pF and with 1.2 and 0.8 pF at every corner (`make stator-offset`). With 1.2 and 0.8 pF the channel reads @STATOR_CAPHIGH@ fF at cap high and @STATOR_CAPLOW@ fF at cap low, against @STATOR_TT@ fF at tt, and the formula holds to within @STATOR_FIT@ of each figure.
+Δvicm follows the MIM corner. The model bench measures −28.4 mV at cap high, +29.7 mV at cap low and +0.1 mV at tt (CI run of commit 3a5b0e8). The term is static, so the hub's offset trim removes it, but it must be budgeted. doc/stator_offset.rst gives the offset at ΔC = 0 of the extracted core with 1.1 and 0.9 pF and with 1.2 and 0.8 pF at every corner (`make stator-offset`). With 1.2 and 0.8 pF (ΔCstator = 0.4 pF) the formula gives +6.3 fF at cap high and −6.6 fF at cap low, and the channel reads +6.58 fF to +6.59 fF and −5.79 fF to −5.87 fF. At tt, where Δvicm is near zero, the channel still reads +0.69 fF. Other terms therefore add 0.07 fF to 0.2 fF of the sign of ΔCstator for every 0.1 pF of it. Budget the formula plus 0.2 fF for every 0.1 pF of ΔCstator.
 
 ## Performance
 
-The table lists every row that the sign-off judges: the specification's rows in the configuration hosta_charge, the project's own rows that guard the design review's findings, and the row of each drawn cell in its own configuration. "Typical" is the figure at tt, "worst" the figure nearest its limit over the corners that the row names. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are simulated from their layouts with extracted capacitance, while phase_generator and excitation_driver, which are not drawn, are schematics. signoff labels such a row "on the schematic" because not every block in it is extracted. A row with a temperature in "worst at" was run at that temperature at the named corner. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
+The table lists every row that the sign-off judges in the low range at 500 kS/s: the specification's rows in the configuration hosta_charge, the project's own rows that guard the design review's findings, and the row of each drawn cell in its own configuration. The rows of the range mode and the rate scaling are in Operating modes. "Typical" is the figure at tt, "worst" the figure nearest its limit over the corners that the row names. "Extracted core" means that ota, sc_cmfb, tg_switch and cap_array are simulated from their layouts with extracted capacitance, while phase_generator and excitation_driver, which are not drawn, are schematics. signoff labels such a row "on the schematic" because not every block in it is extracted. A row with a temperature in "worst at" was run at that temperature at the named corner. The corners are tt (1.80 V, 27 °C), ss_cold (1.62 V, −40 °C, cap high), ss_hot (1.62 V, 105 °C, cap high), ff_cold (1.98 V, −40 °C, cap low) and ff_hot (1.98 V, 105 °C, cap low).
 
-<!-- rows: written by doc/rows.py from the CI run of 2026-12-23 on a clean clone of commit 78bac56 -->
+<!-- rows: written by doc/rows.py from the CI run of 2026-12-23 on a clean clone of commit 3a5b0e8 -->
 | Configuration | Row | Limit | Typical | Worst | Worst at | View | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| hosta_charge | gain_tt | 2.28 to 2.52 mV/fF | 2.436 | 2.436 mV/fF | tt | extracted core | met |
-| hosta_charge | gain | 2 to 2.9 mV/fF | 2.436 | 2.697 mV/fF | ff_cold | extracted core | met |
-| hosta_charge | inl | at most 0.2 % FS | 0.01069 | 0.03281 % FS | ff_cold | extracted core | met |
-| hosta_charge | settle | at most 0.1 % FS | 0.006884 | 0.03391 % FS | ff_hot | extracted core | met |
-| hosta_charge | noise | at most 0.3 fF | 0.1939 | 0.1994 fF | ss_cold temp=105 | extracted core | met |
-| hosta_charge | offset | -2 to 2 fF | -0.3905 | -0.399 fF | tt temp=105, 3sigma of 30 samples | extracted core | met |
-| hosta_charge | pm_diff | at least 60 deg | 88.19 | 88.19 deg | tt | extracted core | met |
-| hosta_charge | pm_cm | at least 50 deg | 90.04 | 81.83 deg | ss_cold | extracted core | met |
-| hosta_charge | power | at most 1 mW | 0.2754 | 0.2754 mW | tt | extracted core | met |
+| hosta_charge | gain_tt | 2.28 to 2.52 mV/fF | 2.437 | 2.437 mV/fF | tt | extracted core | met |
+| hosta_charge | gain | 2 to 2.9 mV/fF | 2.437 | 2.701 mV/fF | ff_cold | extracted core | met |
+| hosta_charge | inl | at most 0.2 % FS | 0.008922 | 0.03156 % FS | ff_cold | extracted core | met |
+| hosta_charge | settle | at most 0.1 % FS | 0.005561 | 0.01614 % FS | ff_cold | extracted core | met |
+| hosta_charge | noise | at most 0.3 fF | 0.2176 | 0.2248 fF | ss_cold temp=105 | extracted core | met |
+| hosta_charge | offset | -2 to 2 fF | -0.8556 | -0.8556 fF | tt temp=-40, 3sigma of 30 samples | extracted core | met |
+| hosta_charge | pm_diff | at least 60 deg | 88.25 | 88.25 deg | tt | extracted core | met |
+| hosta_charge | pm_cm | at least 50 deg | 90.04 | 81.85 deg | ss_cold | extracted core | met |
+| hosta_charge | power | at most 1 mW | 0.2762 | 0.2762 mW | tt | extracted core | met |
 | hosta_charge | startup | at most 25 cycles | 10 | 11 cycles | ss_cold | extracted core | met |
-| hosta_charge | model_gain | at most 1 % | 0.1658 | 0.1808 % | ss_hot | model, parameters from the extracted core | met |
-| hosta_charge | inl_stretch | at most 0.05 % FS (stretch) | 0.01069 | 0.03281 % FS | ff_cold | extracted core | met |
-| hosta_charge | sndr_model | at least 60 dB (stretch) | 69.36 | 68.04 dB | ss_hot | model, parameters from the extracted core | met |
-| hosta_charge | pm_reset | at least 45 deg | 82.24 | 82.04 deg | ss_cold | extracted core | met |
+| hosta_charge | model_gain | at most 1 % | 0.01966 | 0.0995 % | ss_hot | model, parameters from the extracted core | met |
+| hosta_charge | inl_stretch | at most 0.05 % FS (stretch) | 0.008922 | 0.03156 % FS | ff_cold | extracted core | met |
+| hosta_charge | sndr_model | at least 60 dB (stretch) | 68.37 | 66.99 dB | ss_hot | model, parameters from the extracted core | met |
+| hosta_charge | pm_reset | at least 45 deg | 82.82 | 82.82 deg | tt | extracted core | met |
 | hosta_charge | input_range | at least 0.8 | not run at tt | 0.9728  | ss_cold | extracted OTA | met |
 | hosta_charge | switch_ron | at most 500 ohm | not run at tt | 257.4 ohm | ss_cold | extracted switch | met |
-| hosta_charge | drive_settle | at most 90 uV | 2.874 | 16.49 uV | ss_hot | extracted core | met |
-| hosta_charge | mass_edge | at most 20 ns | 3.524 | 5.834 ns | ss_hot | extracted core | met |
-| hosta_charge | reference_edge | at most 20 ns | 4.241 | 7.301 ns | ss_hot | extracted core | met |
-| hosta_charge | edge_skew | -5 to 5 ns | -1.311 | -2.414 ns | ss_hot | extracted core | met |
-| hosta_charge | oxide_stress | at most 20 mV | 12.84 | 19.66 mV | ff_cold | extracted core | met |
-| hosta_charge | gap_p1_p2 | 5 to 30 ns | 14.16 | 8.596 ns | ff_cold | schematic phase generator, extracted loads | met |
-| hosta_charge | gap_p2_p1 | 5 to 30 ns | 12.64 | 7.055 ns | ff_cold | schematic phase generator, extracted loads | met |
-| hosta_charge | early_reset | at least 1 ns | 3.341 | 1.951 ns | ff_cold | schematic phase generator, extracted loads | met |
-| hosta_charge | strobe_lead | 2 to 6 ns | 3.455 | 2.945 ns | ff_hot | schematic phase generator, extracted loads | met |
-| hosta_charge | cap_values | at most 1 % | 0.06161 | 0.06161 % | tt | extracted array | met |
-| ota | pm_diff | at least 60 deg | 88.16 | 88.16 deg | tt | drawn OTA, rest schematic | met |
+| hosta_charge | drive_settle | at most 90 uV | 3.027 | 16.28 uV | ss_hot | extracted core | met |
+| hosta_charge | mass_edge | at most 20 ns | 3.489 | 5.779 ns | ss_hot | extracted core | met |
+| hosta_charge | reference_edge | at most 20 ns | 4.308 | 7.371 ns | ss_hot | extracted core | met |
+| hosta_charge | edge_skew | -5 to 5 ns | -1.253 | -2.349 ns | ss_hot | extracted core | met |
+| hosta_charge | oxide_stress | at most 20 mV | 11.19 | 12.48 mV | ss_cold | extracted core | met |
+| hosta_charge | gap_p1_p2 | 5 to 30 ns | 14.46 | 8.777 ns | ff_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | gap_p2_p1 | 5 to 30 ns | 12.72 | 7.143 ns | ff_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | early_reset | at least 1 ns | 3.459 | 2.029 ns | ff_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | strobe_lead | 2 to 6 ns | 3.553 | 4.983 ns | ss_cold | schematic phase generator, extracted loads | met |
+| hosta_charge | cap_values | at most 1 % | 0.08609 | 0.08609 % | tt | extracted array | met |
+| ota | pm_diff | at least 60 deg | 88.18 | 88.18 deg | tt | drawn OTA, rest schematic | met |
 | sc_cmfb | pm_cm | at least 50 deg | 90.02 | 81.52 deg | ss_cold | drawn CMFB, rest schematic | met |
-| tg_switch | offset | -2 to 2 fF | -0.1457 | 0.1631 fF | tt temp=-40, 3sigma of 30 samples | two drawn switches | met |
-| tg_switch | stored_offset | -0.05 to 0.05 fF | -0.007265 | -0.00786 fF | ff_cold | two drawn switches | met |
-| cap_array | offset | -2 to 2 fF | -0.4074 | -0.4074 fF | tt temp=-40, 3sigma of 30 samples | drawn array | met |
+| tg_switch | offset | -2 to 2 fF | -0.2585 | -0.2585 fF | tt temp=-40, 3sigma of 30 samples | two drawn switches | met |
+| tg_switch | stored_offset | -0.05 to 0.05 fF | -0.007162 | -0.00783 fF | ff_cold | two drawn switches | met |
+| cap_array | offset | -2 to 2 fF | -0.4709 | 0.4756 fF | tt temp=-40, 3sigma of 30 samples | drawn array | met |
 
-Figures from the CI run of 2026-12-23 on a clean clone of commit 78bac56.
+Figures from the CI run of 2026-12-23 on a clean clone of commit 3a5b0e8.
 <!-- end of rows -->
 
 ## Main curves
 
-The plots are made by doc/plots/make_plots.py, which `make datasheet` runs. It runs each bench it plots through signoff at the corners named below, on the extracted core. The plots here come from `make datasheet` on the sources of commit 78bac56, the commit of the CI run in the table above.
+The plots are made by doc/plots/make_plots.py, which `make datasheet` runs. It runs each bench it plots through signoff at the corners named below, on the extracted core. The plots here come from `make datasheet` on the sources of commit 3a5b0e8, the commit of the CI run in the table above, all in the low range at 500 kS/s. The layout plots come from the GDS that `make datasheet` writes.
 
 ### Transfer curve and INL
 
@@ -188,7 +203,7 @@ The settle bench at tt steps ΔC from 0 to +200 fF, back to 0 and to −200 fF, 
 
 ![Noise breakdown](plots/noise.png)
 
-The two terms of the noise estimate at ss_hot and 105 °C (see below), referred to ΔC, and their root-sum-square against the 0.3 fF limit.
+The three terms of the noise estimate at ss_hot and 105 °C in the low range (see below), referred to ΔC, and their root-sum-square against the 0.3 fF limit.
 
 ### Loop gains
 
@@ -200,11 +215,11 @@ The loop gain of the differential loop and the common-mode loop in the transfer 
 
 ![Model output spectrum](plots/model_spectrum.png)
 
-The output of the real-number model at tt for a 180 fF sine at 999.45 Hz, averaged over 16 samples to 31.25 kS/s, on a coherent record of 4096 averages. The noise floor is the model's Gaussian noise of one sample, set from the noise estimate at the corner of the run, and the model has no distortion term, so the SNDR is the model's noise alone.
+The output of the real-number model at tt for a 180 fF sine at 999.45 Hz, averaged over 16 samples to 31.25 kS/s, on a coherent record of 4096 averages. The noise floor is the model's Gaussian noise of one sample, set from the noise estimate at the corner of the run. The model's cubic term puts its harmonics about 106 dB below the tone at tt (thd_db), below the noise floor of one bin, so the SNDR is set by the noise.
 
 ## How noise is estimated
 
-ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise row is an estimate from two .noise runs of the channel held in one phase, at 105 °C. The reset run gives the differential charge that the opening reset switches freeze on the two input nodes, and the transfer run gives the differential output noise at the sampling instant. Both are referred to ΔC through the sensitivity 2·vr/C2 (2·vr/(C2 + C2X) in the high range) and added in power. In the low range a third term is added. hold_x opens after the island is frozen and leaves kT/C on each floating C2X outer plate, and the share C2X/(C2X + Cplate) of that charge reaches C2 in the transfer phase, where Cplate is the plate's own capacitance (the array's bottom plate, two open switches and the wire, @C2X_PLATE@ fF as extracted at tt). The band below fs/10 is left out, because the double sampling removes it. The input nodes' capacitance is measured at the ports of an extracted array, an extracted OTA at its operating point and an extracted open switch, so the kT/C part uses the drawn capacitance. doc/noise.rst gives the breakdown and the design steps that brought the figure down.
+ngspice's devices are silent in a transient run and it has no periodic noise analysis, so the noise row is an estimate from two .noise runs of the channel held in one phase, at 105 °C. The reset run gives the differential charge that the opening reset switches freeze on the two input nodes, and the transfer run gives the differential output noise at the sampling instant. Both are referred to ΔC through the sensitivity 2·vr/C2 (2·vr/(C2 + C2X) in the high range) and added in power. In the low range a third term is added. hold_x opens after the island is frozen and leaves kT/C on each floating C2X outer plate, and the share C2X/(C2X + Cplate) of that charge reaches C2 in the transfer phase, where Cplate is the plate's own capacitance (the array's bottom plate, two open switches and the wire, 84.7 fF as extracted at tt). The band below fs/10 is left out, because the double sampling removes it. The input nodes' capacitance is measured at the ports of an extracted array, an extracted OTA at its operating point and an extracted open switch, so the kT/C part uses the drawn capacitance. doc/noise.rst gives the breakdown and the design steps that brought the figure down.
 
 ## Capacitance views
 
@@ -215,7 +230,7 @@ The feedback and reference capacitors are judged on the extracted array. Magic's
 | C2P, C2N | 750 fF at tt within 1 % (cap_values row) | extracted array |
 | C2XP, C2XN | 750 fF at tt within 1 % (cap_values row) | extracted array |
 | CrefP, CrefN | 1 pF at tt within 1 % (cap_values row) | extracted array |
-| C2 as the model uses it | C2 less the coupling of the far C2 plate onto each virtual ground, from an .ac run with the two plates in antiphase (737.1 fF at tt, against 750.5 fF for C2P in the cap_values bench) | extracted array, at the corner of the run |
+| C2 as the model uses it | C2 less the coupling of the far C2 plate onto each virtual ground, from an .ac run with the two plates in antiphase (737.0 fF at tt, against 749.8 fF for C2P in the cap_values bench, whose plates move in phase) | extracted array, at the corner of the run |
 | Cref, plate, input node totals in the model | from an .ac run of the array, the OTA, an open switch and the sensor model | extracted cells, at the corner of the run |
 | OTA output loads | 3 pF MIM on each output | extracted OTA |
 | Sensor plates and stator parasitics | 1 pF each | testbench sensor model |
@@ -224,9 +239,12 @@ The feedback and reference capacitors are judged on the extracted array. Magic's
 
 ## Real-number model
 
-model/charge_amplifier.sv is a real-number SystemVerilog model of the channel. It computes one differential sample a clock cycle from the transfer equation, with the settling over the transfer time, the differential pedestal of the virtual-ground switches and a seeded Gaussian noise sample:
+model/charge_amplifier.sv is a real-number SystemVerilog model of the channel. It computes one differential sample a clock cycle from the transfer equation, with the settling over the transfer time, the OTA's cubic term closed through the loop, the differential pedestal of the virtual-ground switches and a seeded Gaussian noise sample:
 
-    Vod[n] = 2·(vr − Δvicm)·ΔC[n]/C2 · 1/(1 + 1/(A·β)) · (1 − exp(−T2/τ)) + Vinj + e[n],   τ = 1/(2π·β·GBW)
+    v[n]   = 2·(vr − Δvicm)·ΔC[n]/CF · G · (1 − exp(−T2/τ)),   G = 1/(1 + 1/(A·β)),   τ = 1/(2π·β·GBW)
+    Vod[n] = v[n] − (a3·G/β)·v[n]³ + Vinj + e[n]
+
+CF is C2 in the low range and C2 + C2X in the high range, and β and Δvicm are those of the range. T2 = period/2 − 30 ns − 6 ns, the shortest transfer time that the gap and strobe rows allow (964 ns at 500 kS/s). The OTA's input is fitted as vid = b0 + vod/A + b2·vod² + a3·vod³ over 21 output levels across the full-scale swing, so A is the linear term of that fit and a3 its cubic term.
 
 | Port | Type | Use |
 | --- | --- | --- |
@@ -236,21 +254,31 @@ model/charge_amplifier.sv is a real-number SystemVerilog model of the channel. I
 | outp, outn | real | outputs in V, valid at the falling edge of `sample` |
 | sample | logic | high in the transfer phase, falls with clk rising |
 
-The parameters (VR_V, C2_FF, A_DC, BETA, GBW_HZ, T2_NS, DVICM_V, VINJ_V, NOISE_V, SEED) are set by the model bench at each corner from block runs of the extracted cells: C2 and Cref from an .ac run of the array, the input node's capacitances and so Δvicm and β from an .ac run of the array, the OTA, an open switch and the sensor model, A as the OTA's large-signal gain over the full-scale swing and GBW from its open-loop .ac run with a 1.8 pF load, Vinj from the island charges that two switches leave across p1e, and the noise from the noise estimate above. T2 is the shortest transfer time that the gap and strobe rows allow (964 ns). The bench then runs the model in Icarus Verilog and the transistor channel at ΔC = ±200 fF at the same corner, and prints gain_err_pct, the model's sensitivity against the transistors', and sndr_db for a 180 fF sine near 1 kHz (131 cycles in a coherent record of 4096 averages of 16 samples). The bench prints every parameter under its own name (c2_ff, cref_ff, dvicm_mv, beta, a_dc_db, gbw_mhz, vinj_uv, noise_ff and the capacitances behind them), then the model's sensitivity (model_sens_mv_ff), gain_err_pct and sndr_db. transistor_sens_mv_ff is the transistor channel's sensitivity, the reference that gain_err_pct compares with.
+The range and the clock period are parameters (RANGE, PERIOD_NS), because the pin is static. The other parameters (VR_V, C2_FF, C2X_FF, A_DC, A3_PER_V2, BETA, GBW_HZ, DVICM_V, VINJ_V, NOISE_V, SEED) are set by the model bench at each corner from block runs of the extracted cells. C2 and C2X come from an .ac run of the array with each pair of plates in antiphase. The input node's capacitances, and so Δvicm and β, come from an .ac run of the array, the OTA, an open switch and the sensor model, with the C2X outer plates floating for the low range. A and a3 come from the OTA's swing run and GBW from its open-loop .ac run with a 1.8 pF load. Vinj comes from the island charges that two switches leave across p1e, and the noise from the noise estimate above at the corner's own temperature. The bench then runs the model in Icarus Verilog and the transistor channel at full scale of the run's range at the same corner, and prints gain_err_pct and the model's sensitivity against the transistors' (transistor_sens_mv_ff). In the low range it also runs a 180 fF sine near 1 kHz (131 cycles in a coherent record of 4096 averages of 16 samples) and prints sndr_db from the record with noise and thd_db (harmonics 2 to 5) from the same record without noise. In the high range only the gain is judged, and the sine records are not run.
 
-The parameters and results of the model bench in the CI run of commit 78bac56:
+The model bench in the CI run of commit 3a5b0e8, low range:
 
-| Corner | C2 (fF) | Cref (fF) | Δvicm (mV) | β | A at full scale (dB) | GBW (MHz) | Noise (fF) | Model (mV/fF) | Transistors (mV/fF) | gain_err_pct | sndr_db |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 737.1 | 999.6 | +0.1 | 0.175 | 77.8 | 18.2 | 0.171 | 2.4400 | 2.4360 | 0.166 | 69.4 |
-| ss_cold | 838.1 | 1134.3 | −28.9 | 0.188 | 78.1 | 18.4 | 0.156 | 2.2152 | 2.2112 | 0.179 | 70.2 |
-| ss_hot | 838.1 | 1134.3 | −28.9 | 0.189 | 75.3 | 13.9 | 0.199 | 2.2147 | 2.2107 | 0.181 | 68.0 |
-| ff_cold | 643.7 | 875.1 | +30.2 | 0.161 | 78.3 | 23.3 | 0.146 | 2.7004 | 2.6969 | 0.132 | 70.7 |
-| ff_hot | 643.7 | 875.1 | +30.2 | 0.162 | 76.1 | 17.6 | 0.189 | 2.6997 | 2.6959 | 0.140 | 68.5 |
+| Corner | C2 (fF) | Cref (fF) | Δvicm (mV) | β | A (dB) | GBW (MHz) | Noise (fF) | Model (mV/fF) | Transistors (mV/fF) | gain_err_pct | sndr_db | thd_db |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 737.0 | 999.4 | +0.1 | 0.170 | 78.1 | 18.2 | 0.192 | 2.4372 | 2.4367 | 0.020 | 68.4 | −106.2 |
+| ss_cold | 838.0 | 1134.1 | −28.4 | 0.183 | 78.4 | 18.4 | 0.175 | 2.2116 | 2.2101 | 0.067 | 69.2 | −107.2 |
+| ss_hot | 838.0 | 1134.1 | −28.4 | 0.184 | 76.0 | 13.9 | 0.225 | 2.2115 | 2.2093 | 0.100 | 67.0 | −96.7 |
+| ff_cold | 643.6 | 875.0 | +29.7 | 0.156 | 78.5 | 23.3 | 0.163 | 2.6986 | 2.7010 | 0.089 | 69.8 | −109.7 |
+| ff_hot | 643.6 | 875.0 | +29.7 | 0.157 | 76.7 | 17.6 | 0.211 | 2.6984 | 2.6990 | 0.019 | 67.6 | −97.8 |
 
-The pedestal Vinj is at most 1.1 pV at every corner, because the two switches are alike at a corner without mismatch. The noise is taken at the corner's own temperature, so it is lower than the noise row's figure at 105 °C at the cold corners. The model reads 0.13 % to 0.18 % high at every corner.
+High range (C2X equals C2 at every corner, 737.1 fF at tt):
 
-model/charge_amplifier_tb.sv is a self-checking testbench: it checks the full-scale output and its sign at ±200 fF, zero output at ΔC = 0 without noise, and that no output is unknown after en rises. `make model-test` runs it, and `make test` runs it with the pytest tests.
+| Corner | β | Δvicm (mV) | Model (mV/fF) | Transistors (mV/fF) | gain_err_pct |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.296 | +0.1 | 1.2196 | 1.2200 | 0.033 |
+| ss_cold | 0.315 | −23.9 | 1.1013 | 1.1011 | 0.016 |
+| ss_hot | 0.316 | −24.0 | 1.1013 | 1.1009 | 0.033 |
+| ff_cold | 0.275 | +25.6 | 1.3568 | 1.3586 | 0.134 |
+| ff_hot | 0.277 | +25.6 | 1.3567 | 1.3582 | 0.108 |
+
+The pedestal Vinj is at most 3.1 pV at every corner, because the two switches are alike at a corner without mismatch. The floating C2X outer node carries 100 fF to 104 fF of its own (c2x_node_ff), which sets the low range's β and Δvicm. The cubic term is 0.9e-5 to 7.1e-5 per V² of OTA input per output cubed, largest at ss_hot, which gives the lowest thd_db. The planted fault tests/faults/bootstrap_on_vss.patch (a driver whose bootstrap capacitor returns to vss) is caught by model_gain_x2 at 14.93 % (ss_cold) in the same CI run.
+
+model/charge_amplifier_tb.sv is a self-checking testbench. It checks the full-scale output and its sign at ±200 fF in the low range and ±400 fF in the high range, zero output at ΔC = 0 without noise, the cubic term and a period of 8 µs, and that no output is unknown or NaN after en rises. `make model-test` runs it, and `make test` runs it with the pytest tests.
 
 ## Layout
 
@@ -267,4 +295,6 @@ The OTA's input units stand in two rows in common-centroid order with end dummie
 
 ## Known limits
 
-The kit's MIM rule capm.10 (a MIM capacitor must not straddle nwell, diff, tap, poly, li1 or met1) is held by neither sign-off deck. `make capm-check` stands in for it in CI and finds no such shape in the four cells. phase_generator and excitation_driver are not drawn, so the channel rows use their schematics with estimated wire loads.
+The kit's MIM rule capm.10 (a MIM capacitor must not straddle nwell, diff, tap, poly, li1 or met1) is held by neither sign-off deck. `make capm-check` stands in for it in CI and finds no such shape in the four cells. phase_generator and excitation_driver are not drawn, so the channel rows use their schematics with estimated wire loads. The channel's top level is not drawn either, so its wires between blocks and its clock lines are estimates (see Capacitance views).
+
+The rate is judged at 500 kS/s and at 125 kS/s with 2.5 µA. The intermediate rates are not simulated. A change of range is judged with the pin moving in the middle of a transfer phase, not at every point of the cycle. The array keeps C2 in the outer rows of its core and C2X in the inner rows, so a linear gradient cancels within each pair but a diagonal gradient does not cancel between C2P and C2N.
