@@ -46,6 +46,8 @@ When en is low the OTA's bias is removed, the phase generator holds p1, and the 
 
 ## Operating modes
 
+The figures in this section come from the CI run of 2026-12-23 on a clean clone of commit 3a5b0e8.
+
 ### Range
 
 The `range` pin selects the full scale. In the high range the transfer switches transfer_xp and transfer_xn close on p2x together with the C2 switches, so C2X joins C2 and the feedback capacitance doubles. Each output then swings the same ±240 mV at tt for twice the ΔC, and the converter's input range does not change.
