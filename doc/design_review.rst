@@ -102,7 +102,7 @@ Cases of the second review
      - CI run: 2.95 ns (ff_hot) to 4.85 ns (ss_cold). The channel rows above are all read at the strobe.
    * - 2
      - The settle bench cancels any error left by an incomplete reset. It held for the plan, whose settle bench stretched only p2, which was seen by reading the bench definition. No run was made with weakened switches to show the error, because the design is not weakened for a test.
-     - The settle bench steps ΔC from 0 to +200 fF, back to 0 and to −200 fF. It compares the first normal-rate sample after each step with a sample from a cycle at the final ΔC in which p1 and p2 are both held for 20 µs.
+     - The settle bench steps ΔC from 0 to +200 fF, back to 0 and to −200 fF. It compares the first normal-rate sample after each step with a sample from a cycle at the final ΔC in which p1 and p2 are both held, for 20 µs in that run and for five times their normal length since the range mode.
      - Row settle at every corner.
      - CI run: 0.0068 % FS to 0.0339 % FS, worst at ff_hot.
 

@@ -199,7 +199,7 @@ The differential output against ΔC over the 11-point sweep of the inl bench, at
 
 ![Settling of a full-scale step](plots/settling.png)
 
-The settle bench at tt steps ΔC from 0 to +200 fF, back to 0 and to −200 fF, and compares each end-of-p2 sample after a step with the sample of a following cycle whose p1 and p2 are each held for 20 µs. The plot shows the step to +200 fF. The right panel shows the last 900 ns of phase 2 against the ±0.1 % FS band.
+The settle bench at tt steps ΔC from 0 to +200 fF, back to 0 and to −200 fF, and compares each end-of-p2 sample after a step with the sample of a following cycle whose p1 and p2 are each held for five times their normal length (5 µs at 500 kS/s). The plot shows the step to +200 fF. The right panel shows the last 900 ns of phase 2 against the ±0.1 % FS band.
 
 ### Noise breakdown
 
