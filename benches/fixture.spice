@@ -1,5 +1,13 @@
 * Channel testbench surroundings
 
+* Blocks that the configuration does not list come from their schematics.
+.include ../spice/ota.spice
+.include ../spice/sc_cmfb.spice
+.include ../spice/tg_switch.spice
+.include ../spice/cap_array.spice
+.include ../spice/excitation_driver.spice
+.include ../spice/phase_generator.spice
+
 * The clock, enable, range, vr and vcm come in through their source impedances,
 * the outputs drive the converter's 1 pF inputs and its strobe input, and ibias
 * is drawn from vdd so that the supply current includes it. The deck sets ibias.
