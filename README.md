@@ -141,7 +141,7 @@ You need ngspice, Magic, netgen, KLayout, Icarus Verilog, Python 3 with pytest, 
 
 ## Simulation cost
 
-Every ngspice run uses one thread, at reltol 1e-4 with Gear integration (the phase bench at 1e-5, see doc/failures/phase_generator-skew-tolerance.rst). The CI run above took 1249 s of wall time on 8 cores and 136.3 CPU-minutes (8039 s user and 138 s sys, from `/usr/bin/time` around each step). The machine's speed varies with its load from outside this project. The CI run of commit ea944cb took 1657 s and 160.5 CPU-minutes, and an hour later the run of commit f0a27e9, which simulated less (fewer start-up cycles, a faster noise transient and a cheaper fault), took 1856 s and 207.4 CPU-minutes, with every bench about 40 % slower. The CI run of commit 33f5259, which changed only documents from 3a5b0e8 and gave the same values.csv, took 1434 s and 153.2 CPU-minutes, and that of commit 595bab8, which changed only this file and signoff/pending, took 1385 s and 150.6 CPU-minutes. Both are just over the budget of 150 CPU-minutes, which signoff/pending records. The bench times below come from the file times of the run folders, so each is the wall time of one-thread runs on a machine that ran about eight at once. The block benches ota_ac and driver have no row and are not run by `signoff run`; `make crossings` runs them.
+Every ngspice run uses one thread, at reltol 1e-4 with Gear integration (the phase bench at 1e-5, see doc/failures/phase_generator-skew-tolerance.rst). The CI run above took 1249 s of wall time on 8 cores and 136.3 CPU-minutes (8039 s user and 138 s sys, from `/usr/bin/time` around each step). The machine's speed varies with its load from outside this project. The CI run of commit ea944cb took 1657 s and 160.5 CPU-minutes, and an hour later the run of commit f0a27e9, which simulated less (fewer start-up cycles, a faster noise transient and a cheaper fault), took 1856 s and 207.4 CPU-minutes, with every bench about 40 % slower. The CI run of commit 33f5259, which changed only documents from 3a5b0e8 and gave the same values.csv, took 1434 s and 153.2 CPU-minutes, and that of commit 595bab8, which changed only this file and signoff/pending, took 1385 s and 150.6 CPU-minutes. Both are just over the budget of 150 CPU-minutes. A later run of .ci/run on a clean clone of commit d3c88ba, with an empty HOME, took 1165 s and 125.0 CPU-minutes (7365 s user and 140 s sys), so the same benches fit the budget on a quieter machine. The bench times below come from the file times of the run folders, so each is the wall time of one-thread runs on a machine that ran about eight at once. The block benches ota_ac and driver have no row and are not run by `signoff run`; `make crossings` runs them.
 
 | Step or bench | Runs | Wall time | CPU time |
 | --- | --- | --- | --- |
