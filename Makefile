@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,build/layout/%.mag,$(LAYOUT_SCRIPTS))
 
-.PHONY: channel test model-test rows signoff layout capm-check crossings stator-offset datasheet clean
+.PHONY: channel test model-test rows signoff layout capm-check crossings stator-offset inl-order rates datasheet clean
 
 # the channel at the typical corner, on the drawn cells
 channel: layout
@@ -49,6 +49,24 @@ stator-offset: layout
 	  --at stator_split=0.0,0.1p,0.2p -j $(JOBS) --out build/signoff/stator; \
 	  echo "stator-offset: signoff sim exited $$?"
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/stator_offset.py build/signoff/stator/spec doc/stator_offset.rst \
+	  "$$(git describe --always --dirty)"
+
+# INL with dC swept in both orders, outside CI
+# A missed row makes signoff sim exit 1; the table is written either way.
+inl-order: layout
+	signoff sim $(CONFIG) inl --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+	  --at direction=1,-1 -j $(JOBS) --out build/signoff/inl_order; \
+	  echo "inl-order: signoff sim exited $$?"
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/inl_order.py build/signoff/inl_order/spec doc/inl_order.rst \
+	  "$$(git describe --always --dirty)"
+
+# the channel at 250 kS/s, between the rates that the rows judge, outside CI
+# A missed row makes signoff sim exit 1; the table is written either way.
+rates: layout
+	signoff sim $(CONFIG) channel inl settle --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 \
+	  --at period=4u --at ibias=5u -j $(JOBS) --out build/signoff/rates; \
+	  echo "rates: signoff sim exited $$?"
+	PYTHONPATH=$(CURDIR) $(PYTHON) doc/rates.py build/signoff/rates/spec doc/rates.rst \
 	  "$$(git describe --always --dirty)"
 
 # MIM clearance of every drawn cell, on the GDS that Magic writes
