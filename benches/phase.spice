@@ -50,6 +50,14 @@ xlines p1 p1b p1e p1eb p2 p2b p2x p2xb p2e 0 clock_lines
 
 .ic v(stp)=0.9 v(stn)=0.9 v(c2p)=0.9 v(c2n)=0.9 v(c2xp)=0.9 v(c2xn)=0.9 v(cmfb)=0.7
 
+* Start the generator in its held state
+* en is low for the first cycle, which holds p1 and p1e high and p2 low. The
+* operating point holds the latch of each pair in that state, because a free
+* operating point failed at ff_cold and ngspice then fell back on a transient
+* one. A nodeset on the same nodes did not converge there either.
+.ic v(xphase.phase1_pass)={vdd} v(xphase.phase1_c)=0 v(xphase.late1_pass)={vdd} v(xphase.late1_b)=0
+.ic v(xphase.drive2_pass)={vdd} v(xphase.drive2)=0 v(xphase.drive2x_pass)={vdd} v(xphase.drive2x)=0
+
 .control
 set num_threads=1
 set wr_singlescale

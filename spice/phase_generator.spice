@@ -186,39 +186,4 @@ xmn_strobe_p2b p2e p2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmp_strobe_clk strobe_mid clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 0.6 ns rise at ss_cold
 xmp_strobe_p2b p2e p2b strobe_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, 0.6 ns rise at ss_cold
 
-* Add estimated wire loads, removed once the block is drawn
-cwire_clk_b clk_b vss 5f $ estimated wire load
-cwire_phase1 phase1 vss 5f $ estimated wire load
-cwire_phase1_stack phase1_stack vss 5f $ estimated wire load
-cwire_phase1_pull phase1_pull vss 5f $ estimated wire load
-cwire_phase1_b phase1_b vss 5f $ estimated wire load
-cwire_phase1_buf phase1_buf vss 5f $ estimated wire load
-cwire_delay1 delay1 vss 5f $ estimated wire load
-cwire_late1 late1 vss 5f $ estimated wire load
-cwire_late1_b late1_b vss 5f $ estimated wire load
-cwire_phase2_b phase2_b vss 5f $ estimated wire load
-cwire_phase2_stack1 phase2_stack1 vss 5f $ estimated wire load
-cwire_phase2_stack2 phase2_stack2 vss 5f $ estimated wire load
-cwire_phase2 phase2 vss 5f $ estimated wire load
-cwire_drive2_b drive2_b vss 5f $ estimated wire load
-cwire_drive2 drive2 vss 5f $ estimated wire load
-cwire_strobe_mid strobe_mid vss 5f $ estimated wire load
-cwire_phase1_c phase1_c vss 5f $ estimated wire load
-cwire_phase1_pass phase1_pass vss 5f $ estimated wire load
-cwire_pre_p1e pre_p1e vss 5f $ estimated wire load
-cwire_pre_p1eb pre_p1eb vss 5f $ estimated wire load
-cwire_late1_pass late1_pass vss 5f $ estimated wire load
-cwire_pre_p1 pre_p1 vss 5f $ estimated wire load
-cwire_pre_p1b pre_p1b vss 5f $ estimated wire load
-cwire_drive2_pass drive2_pass vss 5f $ estimated wire load
-cwire_pre_p2 pre_p2 vss 5f $ estimated wire load
-cwire_pre_p2b pre_p2b vss 5f $ estimated wire load
-cwire_range_b range_b vss 5f $ estimated wire load
-cwire_range_on range_on vss 5f $ estimated wire load
-cwire_drive2x_b drive2x_b vss 5f $ estimated wire load
-cwire_drive2x_stack drive2x_stack vss 5f $ estimated wire load
-cwire_drive2x drive2x vss 5f $ estimated wire load
-cwire_drive2x_pass drive2x_pass vss 5f $ estimated wire load
-cwire_pre_p2x pre_p2x vss 5f $ estimated wire load
-cwire_pre_p2xb pre_p2xb vss 5f $ estimated wire load
 .ends phase_generator
