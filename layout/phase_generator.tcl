@@ -71,7 +71,9 @@ proc reach {key x} {
 # The four complementary pairs stand side by side in slices of 15.44 um, each
 # mirrored about its own centre line. The outputs leave on the top edge in the
 # order of the switch row: p1e p1eb p1 p1b p2 p2b p2x p2xb, then p2e. clk, en
-# and range enter on the bottom edge.
+# and range enter on the bottom edge. The ramp capacitors stand in gaps of
+# the second front-end row and the phase2_b load at the end of the first,
+# both far from the output edge.
 set stack {cF0 f1 cF1 f2 c0 r1 c1 r2 c2 r3 c3}
 set slice_pitch 15.44
 set level_pitch 0.7
@@ -183,9 +185,9 @@ set channels [dict create \
     c0 [list {s vss} {s vdd} [list s $all(in)] {s {phase1_b delay1 phase2 range_b p2e}} \
          {s {range_on strobe_mid}} {s drive2x_stack} [list g $all(in)] {g vss} {g vdd}] \
     c1 [list {s vss} {s vdd} [list s $all(in)] [list s [concat $all(split_a) $all(split_b)]] \
-         [list g $all(split_a)] [list g $all(split_b)]] \
+         [list g $all(split_a)] {g vss} [list g $all(split_b)]] \
     c2 [list {s vss} {s vdd} [list s [concat $all(split_a) $all(split_b)]] \
-         [list s [concat $all(pre_a) $all(pre_b)]] [list g $all(pre_a)] [list g $all(pre_b)]] \
+         [list s [concat $all(pre_a) $all(pre_b)]] [list g $all(pre_a)] {g vss} [list g $all(pre_b)]] \
     c3 [list {s vss} {s vdd} [list s [concat $all(out_a) $all(out_b)]]]]
 
 # List the columns of the front end
@@ -194,7 +196,7 @@ set columns {
     phase1 10.6 {cF1:s cF1:g}
     phase1_b 6.0 {c0:s cF1:g cF0:g}
     phase1_buf 7.72 {cF1:g c0:s}
-    delay1 20.8 {c0:s cF1:g}
+    delay1 19.9 {c0:s cF1:g}
     phase2_b 31.0 {cF1:s cF1:g cF0:g}
     phase2 33.5 {c0:s cF1:g}
     range_b 57.6 {c0:s cF1:g}
@@ -321,7 +323,6 @@ foreach part $stack {
             incr level
         }
         set y [expr {$y + 0.9 + ($level - 1) * $level_pitch}]
-        dict set channel_top $part $y
     } else {
         dict set row_base $part $y
         set top $y
@@ -477,7 +478,7 @@ foreach {net x side} $spines {
 # the vss track on top of the channel below.
 set base [dict get $row_base f2]
 set vss_y [track_y cF1:g:vss]
-foreach {name net width x column rise} {cap_phase1 phase1 5.2 11.95 10.6 2.8 cap_delay1 delay1 4.5 26.3 20.8 2.45} {
+foreach {name net width x column rise} {cap_phase1 phase1 5.2 11.95 10.6 2.8 cap_delay1 delay1 4.5 26.3 19.9 2.45} {
     capacitor $name $width $x $base 0
     set y [expr {$base + $rise}]
     via3 $column $y
