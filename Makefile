@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
 LAYOUT_CELLS := $(patsubst layout/%.tcl,build/layout/%.mag,$(LAYOUT_SCRIPTS))
 
-.PHONY: channel test model-test rows signoff layout capm-check crossings stator-offset datasheet clean
+.PHONY: channel test model-test rows signoff layout capm-check crossings stator-offset offset-breakdown datasheet clean
 
 # the channel at the typical corner, on the drawn cells
 channel: layout
@@ -50,6 +50,15 @@ stator-offset: layout
 	  echo "stator-offset: signoff sim exited $$?"
 	PYTHONPATH=$(CURDIR) $(PYTHON) doc/stator_offset.py build/signoff/stator/spec doc/stator_offset.rst \
 	  "$$(git describe --always --dirty)"
+
+# offset row's samples by mismatch group, tt at -40 C, outside CI
+# A missed row makes signoff sim exit 1; the table is written either way.
+BREAKDOWN_SIM := offset --corner tt --samples 30 --at temp=-40
+offset-breakdown: layout
+	signoff sim $(CONFIG) $(BREAKDOWN_SIM) -j $(JOBS) --out build/signoff/offset_breakdown; \
+	  echo "offset-breakdown: signoff sim exited $$?"
+	$(PYTHON) doc/offset_breakdown.py build/signoff/offset_breakdown/spec doc/offset_breakdown.rst \
+	  "$$(git describe --always --dirty)" "signoff sim $(CONFIG) $(BREAKDOWN_SIM)" -j $(JOBS)
 
 # MIM clearance of every drawn cell, on the GDS that Magic writes
 LAYOUT_GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_SCRIPTS))
