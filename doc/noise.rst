@@ -7,6 +7,40 @@ With the range extension the island also holds C2X, which hold_x keeps at vcm th
 
 The reset and transfer loops are single-pole, so the noise that they sample falls with the capacitance at the OTA output and not with the OTA's gm. Inside the OTA the input pair gives about half the noise power, the PMOS top units a fifth, the sinks a tenth and the pair's flicker noise above fs/10 most of the rest (per-device contributions of a .noise run at ss_hot). The OTA therefore carries a 3 pF MIM load on each output, and its inner changes only keep the top and sink share low without losing headroom.
 
+Island capacitance and the reset part
+-------------------------------------
+
+The reset part is not a kT/C term of the island, so it does not grow as √C_island. In the reset run at ss_hot, 84 % of its power comes from the OTA and 15 % from the two reset switches. hold_xp, hold_xn, hold_p and hold_n give 0.2 % each, because the noise of a driven plate only moves charge between the island's own capacitors and the island charge changes only through the reset switch. The OTA noise that the island freezes is the output noise of the reset loop, whose bandwidth is set by the capacitance at the output, so the frozen charge grows as C_island/√(C_out + C_island).
+
+Two runs at ss_hot and 105 °C show the law. The first is the noise bench of commit d0c5082. The second is a scratch copy in which hold_x stays open in the low range, so that C2X floats in both phases and the island sees it only in series with its 85.6 fF plate. Both add ngspice's per-device totals to the .noise runs (a summary every 1000 points), and the terms were computed from those totals with measure/noise.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Island
+     - Island noise in the reset run
+     - Reset part
+     - Transfer part
+     - Floating C2X part
+     - noise_ff
+   * - noise bench as committed
+     - 5300 fF
+     - 67.5 µV
+     - 0.199 fF
+     - 0.095 fF
+     - 0.046 fF
+     - 0.225 fF
+   * - hold_x open in the low range
+     - 4534 fF
+     - 70.9 µV
+     - 0.179 fF
+     - 0.095 fF
+     - none
+     - 0.202 fF
+
+Fitted to the two runs, the island noise voltage falls as 1/√(C_out + C_island) with C_out = 2.94 pF, close to the OTA's 3 pF load. With that law the island before the extension (4.39 pF, from its floor of 0.119 fF) gives 0.175 fF from the 0.199 fF of today, which is the 0.176 fF measured then. A √C_island law gives 0.181 fF. The extension therefore raised the reset part through its island capacitance alone. Resetting C2X in every p1 costs 0.023 fF of noise_ff in the low range, through the floating C2X part and the island capacitance, and the release of hold_x onto the floating plates also sets the offset (Offset by mismatch group).
+
 Attempts
 --------
 
