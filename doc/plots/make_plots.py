@@ -44,7 +44,7 @@ INL_CORNERS = ["tt", "ff_cold"]
 NOISE_LIMIT_FF = 0.3
 SETTLE_BAND_PCT = 0.1
 NOISE_AT = "temp=105"
-CELLS = ["ota", "sc_cmfb", "tg_switch", "cap_array"]
+CELLS = ["ota", "sc_cmfb", "tg_switch", "cap_array", "phase_generator", "excitation_driver"]
 LOOP_LABELS = {"diff_p2": "differential, phase 2", "cm_p2": "common mode, phase 2",
                "diff_p1": "differential, reset phase"}
 
