@@ -29,7 +29,7 @@ xbench clk_src en_src range_src vr_src vcm_src dcff outp outn sample mass stp st
 * nodes that the measurement reads
 .save v(sample) v(outp) v(outn) v(stp) v(stn) v(vdd) v(mass) i(vsupply) i(vvr) v(dcff) v(xbench.range)
 .save v(xbench.vr) v(xbench.vcm) v(xbench.xdut.ref) v(xbench.xdut.c2p) v(xbench.xdut.c2n) v(xbench.xdut.c2xp) v(xbench.xdut.c2xn)
-.save v(xbench.xdut.p1) v(xbench.xdut.p1b) v(xbench.xdut.p1e) v(xbench.xdut.p1eb)
+.save v(xbench.xdut.p1) v(xbench.xdut.p1b) v(xbench.xdut.p1x) v(xbench.xdut.p1xb) v(xbench.xdut.p1e) v(xbench.xdut.p1eb)
 .save v(xbench.xdut.p2) v(xbench.xdut.p2b) v(xbench.xdut.p2x) v(xbench.xdut.p2xb)
 .save v(xbench.xdut.xreset_p.gate) v(xbench.xdut.xreset_p.top) v(xbench.xdut.xreset_p.bottom)
 + v(xbench.xdut.xreset_p.lift) v(xbench.xdut.xreset_p.release) v(xbench.xdut.xreset_p.pump_a)
@@ -97,7 +97,7 @@ let cut-tstart = oxide_from
 cutout
 wrdata channel_oxide_wave.txt v(vdd) v(xbench.vr) v(outp) v(outn) v(stp) v(stn) v(mass) v(xbench.vcm) v(xbench.xdut.ref)
 + v(xbench.xdut.c2p) v(xbench.xdut.c2n) v(xbench.xdut.c2xp) v(xbench.xdut.c2xn) v(xbench.xdut.p1) v(xbench.xdut.p1b)
-+ v(xbench.xdut.p1e) v(xbench.xdut.p1eb) v(xbench.xdut.p2) v(xbench.xdut.p2b) v(xbench.xdut.p2x) v(xbench.xdut.p2xb)
++ v(xbench.xdut.p1x) v(xbench.xdut.p1xb) v(xbench.xdut.p1e) v(xbench.xdut.p1eb) v(xbench.xdut.p2) v(xbench.xdut.p2b) v(xbench.xdut.p2x) v(xbench.xdut.p2xb)
 + v(xbench.xdut.xreset_p.gate) v(xbench.xdut.xreset_p.top) v(xbench.xdut.xreset_p.bottom) v(xbench.xdut.xreset_p.lift)
 + v(xbench.xdut.xreset_p.release) v(xbench.xdut.xreset_p.pump_a) v(xbench.xdut.xreset_p.pump_b)
 + v(xbench.xdut.xreset_n.gate) v(xbench.xdut.xreset_n.top) v(xbench.xdut.xreset_n.bottom) v(xbench.xdut.xreset_n.lift)

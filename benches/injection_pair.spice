@@ -18,8 +18,8 @@ rclk clk_src clk 50
 ren en_src en 1k
 vrange range_src 0 0
 rrange range_src range 1k
-xphase clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb sample vdd 0 phase_generator
-xclock_lines p1 p1b p1e p1eb p2 p2b p2x p2xb sample 0 clock_lines
+xphase clk en range p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample vdd 0 phase_generator
+xclock_lines p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample 0 clock_lines
 
 * OTA outputs
 * An OTA output is 11.4 Meg in parallel with 52 fF: the magnitude of its

@@ -8,8 +8,8 @@
 + vr vdd vss
 
 * phases
-xphase clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb sample vdd vss phase_generator
-xclock_lines p1 p1b p1e p1eb p2 p2b p2x p2xb sample vss clock_lines
+xphase clk en range p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample vdd vss phase_generator
+xclock_lines p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample vss clock_lines
 
 * amplifier and its common-mode loop
 xota inp inn outp outn cmfb_amp vbcm ibias en vdd vss ota
@@ -25,8 +25,8 @@ xhold_p vcm c2p p1 p1b vdd vss tg_switch
 xhold_n vcm c2n p1 p1b vdd vss tg_switch
 xtransfer_p outn c2p p2 p2b vdd vss tg_switch
 xtransfer_n outp c2n p2 p2b vdd vss tg_switch
-xhold_xp vcm c2xp p1 p1b vdd vss tg_switch
-xhold_xn vcm c2xn p1 p1b vdd vss tg_switch
+xhold_xp vcm c2xp p1x p1xb vdd vss tg_switch
+xhold_xn vcm c2xn p1x p1xb vdd vss tg_switch
 xtransfer_xp outn c2xp p2x p2xb vdd vss tg_switch
 xtransfer_xn outp c2xn p2x p2xb vdd vss tg_switch
 

@@ -78,9 +78,11 @@ rcm2 cmref2 cmfbl2 1e9 noisy=0
 bcm1 cmref1 0 v = v(vbcm1) + (v(outp1) + v(outn1)) / 2 - v(vcm1)
 rcm1 cmref1 cmfbl1 1e9 noisy=0
 
-* The C2X outer plates float in the low range's transfer phase.
+* The C2X outer plates float in both phases of the low range.
 rdcx2p xp2.c2xp vcm2 1e9 noisy=0
 rdcx2n xp2.c2xn vcm2 1e9 noisy=0
+rdcx1p xp1.c2xp vcm1 1e9 noisy=0
+rdcx1n xp1.c2xn vcm1 1e9 noisy=0
 
 * Bootstrap tops, held in the small-signal runs at the level the transient
 * left them. An operating point alone leaves them wherever leakage puts them.

@@ -68,10 +68,10 @@ proc reach {key x} {
 # it on its lower levels and the gates of the row over it on its upper levels,
 # and met1 from the two rows never meets. Met3 columns join a net's tracks in
 # different channels or regions.
-# The four complementary pairs stand side by side in slices of 15.44 um, each
+# The five complementary pairs stand side by side in slices of 15.44 um, each
 # mirrored about its own centre line. The outputs leave on the top edge in the
-# order of the switch row: p1e p1eb p1 p1b p2 p2b p2x p2xb, then p2e. clk, en
-# and range enter on the bottom edge. The ramp capacitors stand in gaps of
+# order of the switch row: p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb, then p2e.
+# clk, en and range enter on the bottom edge. The ramp capacitors stand in gaps of
 # the second front-end row and the phase2_b load at the end of the first,
 # both far from the output edge.
 set stack {cF0 f1 cF1 f2 c0 r1 c1 r2 c2 r3 c3}
@@ -87,6 +87,8 @@ set pairs {
        out_a p1 out_b p1b side -1 pre_a_size {0.5 1.2} pre_b_size {0.5 1.2} drive {3 9}}
     2 {in drive2_b split_a drive2_pass split_b drive2 pre_a pre_p2b pre_b pre_p2
        out_a p2b out_b p2 side 1 pre_a_size {0.6 1.45} pre_b_size {0.5 1.2} drive {2.5 7.5}}
+    1x {in late1x split_a late1x_pass split_b late1x_b pre_a pre_p1x pre_b pre_p1xb
+        out_a p1x out_b p1xb side -1 pre_a_size {0.54 1.3} pre_b_size {0.5 1.2} drive {2.5 7.5}}
     2x {in drive2x_b split_a drive2x_pass split_b drive2x pre_a pre_p2xb pre_b pre_p2x
         out_a p2xb out_b p2x side 1 pre_a_size {0.6 1.45} pre_b_size {0.5 1.2} drive {2.5 7.5}}
 }
@@ -130,7 +132,7 @@ set front_rows {
         mp_phase2_clk pfet 1.2 0.15 phase2_b clk_b vdd
         mp_phase2_en pfet 0.42 0.15 vdd en phase2_b
         mp_phase2_p1b pfet 0.42 0.15 phase2_b p1b vdd
-        mp_phase2_load pfet 9.5 9.5 vdd phase2_b vdd
+        mp_phase2_load pfet 8.5 8.5 vdd phase2_b vdd
         at 61.71
         mn_clk_b nfet 0.42 0.15 vss clk clk_b
         mp_clk_b pfet 1 0.15 clk_b clk vdd
@@ -151,16 +153,21 @@ set front_rows {
         mn_drive2_b nfet 1 0.15 vss phase2 drive2_b
         mp_drive2_b pfet 2.4 0.15 drive2_b phase2 vdd
         mp_phase2 pfet 1 0.15 vdd phase2_b phase2
-        at 46.71
+        at 42.4
         mn_range_b nfet 0.42 0.15 range_b range vss
+        mn_late1x_range nfet 0.42 0.15 vss range_b late1x
+        mn_late1x_delay nfet 0.7 0.15 late1x delay1 vss
+        mp_late1x_range pfet 3.84 0.15 late1x range_b late1x_stack
+        mp_late1x_delay pfet 3.84 0.15 late1x_stack delay1 vdd
+        mp_range_b pfet 1 0.15 vdd range range_b
+        at 54.7
         mn_range_on nfet 0.42 0.15 vss range_b range_on
         mn_drive2x_range nfet 1.4 0.15 vss range_on drive2x_stack
         mn_drive2x_b nfet 1.4 0.15 drive2x_stack phase2 drive2x_b
         mp_drive2x_b pfet 2.4 0.15 drive2x_b phase2 vdd
         mp_drive2x_range pfet 2.4 0.15 vdd range_on drive2x_b
         mp_range_on pfet 1 0.15 range_on range_b vdd
-        mp_range_b pfet 1 0.15 vdd range range_b
-        at 62.71
+        at 67.0
         mn_strobe_clk nfet 1 0.15 vss clk p2e
         mn_strobe_p2b nfet 1 0.15 p2e p2b vss
         mp_strobe_p2b pfet 4 0.15 p2e p2b strobe_mid
@@ -180,10 +187,10 @@ dict for {tag pair} $pairs {
 set channels [dict create \
     cF0 {{g p2} {g en} {g clk_b} {g {phase1_b p1b phase2_b clk}}} \
     cF1 {{s vss} {s vdd} {s {phase1 phase2_stack2 phase2_b clk_b}}
-         {s {phase1_stack phase1_pull phase2_stack1}} {g {phase1 delay1 phase2 clk}}
-         {g {phase1_b phase2_b range}} {g {phase1_buf range_b}} {g range_on} {g p2b} {g vss}} \
+         {s {phase1_stack phase1_pull phase2_stack1}} {g {phase1 phase2 clk}}
+         {g {phase1_b phase2_b range}} {g {phase1_buf range_b}} {g {delay1 range_on}} {g p2b} {g vss}} \
     c0 [list {s vss} {s vdd} [list s $all(in)] {s {phase1_b delay1 phase2 range_b p2e}} \
-         {s {range_on strobe_mid}} {s drive2x_stack} [list g $all(in)] {g vss} {g vdd}] \
+         {s {range_on strobe_mid}} {s {late1x_stack drive2x_stack}} [list g $all(in)] {g vss} {g vdd}] \
     c1 [list {s vss} {s vdd} [list s $all(in)] [list s [concat $all(split_a) $all(split_b)]] \
          [list g $all(split_a)] {g vss} [list g $all(split_b)]] \
     c2 [list {s vss} {s vdd} [list s [concat $all(split_a) $all(split_b)]] \
@@ -199,8 +206,8 @@ set columns {
     delay1 19.9 {c0:s cF1:g}
     phase2_b 31.0 {cF1:s cF1:g cF0:g}
     phase2 33.5 {c0:s cF1:g}
-    range_b 57.6 {c0:s cF1:g}
-    range_on 49.87 {c0:s cF1:g}
+    range_b 47.84 {c0:s cF1:g}
+    range_on 60.14 {c0:s cF1:g}
     clk_b 61.3 {cF1:s cF0:g}
     clk 64.0 {cF0:g cF1:g}
     p1b 24.76 {c3:s cF0:g}
@@ -220,8 +227,8 @@ set stubs {
 # List the ring ties of the front end, by ring side and net
 set front_ties {
     f1 {2.29 vss 8.43 vdd 20.85 vss 26.99 vdd 61.71 vss 66.27 vdd}
-    f2 {3.79 vss 8.35 vdd 19.29 vss 23.85 vdd 34.79 vss 39.35 vdd 48.29 vss 57.59 vdd
-        64.29 vss 68.85 vdd}
+    f2 {3.79 vss 8.35 vdd 19.29 vss 23.85 vdd 34.79 vss 39.35 vdd 43.98 vss 51.7 vdd
+        56.28 vss 64.0 vdd 68.58 vss 73.14 vdd}
 }
 
 # Fix the generator's offsets
@@ -478,7 +485,7 @@ foreach {net x side} $spines {
 # the vss track on top of the channel below.
 set base [dict get $row_base f2]
 set vss_y [track_y cF1:g:vss]
-foreach {name net width x column rise} {cap_phase1 phase1 5.2 11.95 10.6 2.8 cap_delay1 delay1 4.5 26.3 19.9 2.45} {
+foreach {name net width x column rise} {cap_phase1 phase1 4.2 11.95 10.6 2.3 cap_delay1 delay1 4.5 26.3 19.9 2.45} {
     capacitor $name $width $x $base 0
     set y [expr {$base + $rise}]
     via3 $column $y
@@ -491,14 +498,14 @@ foreach {name net width x column rise} {cap_phase1 phase1 5.2 11.95 10.6 2.8 cap
 }
 
 # Bring the inputs to the bottom edge and p2e to the top edge
-foreach {net x key} {clk 64.0 cF0:g:clk en 16.0 cF0:g:en range 48.3 cF1:g:range} {
+foreach {net x key} {clk 64.0 cF0:g:clk en 16.0 cF0:g:en range 46.0 cF1:g:range} {
     set y [track_y $key]
     via2 $x $y
     reach $key $x
     rect metal3 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$y + 0.2}]
     dict set pins $net [list metal3 $x 0.2]
 }
-set x 66.57
+set x 78.0
 set y [track_y c0:s:p2e]
 via2 $x $y
 reach c0:s:p2e $x
@@ -507,7 +514,7 @@ dict set pins p2e [list metal3 $x [expr {$top_edge - 0.2}]]
 
 # Draw the edge lines
 # A vss and a vdd line on each side join every supply track.
-set edge {vss {-1.0 71.3} vdd {-1.7 72.0}}
+set edge {vss {-1.0 78.7} vdd {-1.7 79.4}}
 dict for {net xs} $edge {
     foreach x $xs {
         set low 1e9
@@ -548,7 +555,7 @@ dict for {key ends} $span {
 
 # Label the ports in the schematic's order
 set index 1
-foreach net {clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb p2e vdd vss} {
+foreach net {clk en range p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb p2e vdd vss} {
     lassign [dict get $pins $net] layer x y
     box [um $x] [um $y] [um $x] [um $y]
     label $net FreeSans 0.1um 0 0 0 c $layer

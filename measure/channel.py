@@ -56,8 +56,8 @@ SWITCHES = {
     "hold_n": ("v(xbench.vcm)", f"v({DUT}.c2n)", f"v({DUT}.p1)", f"v({DUT}.p1b)"),
     "transfer_p": ("v(outn)", f"v({DUT}.c2p)", f"v({DUT}.p2)", f"v({DUT}.p2b)"),
     "transfer_n": ("v(outp)", f"v({DUT}.c2n)", f"v({DUT}.p2)", f"v({DUT}.p2b)"),
-    "hold_xp": ("v(xbench.vcm)", f"v({DUT}.c2xp)", f"v({DUT}.p1)", f"v({DUT}.p1b)"),
-    "hold_xn": ("v(xbench.vcm)", f"v({DUT}.c2xn)", f"v({DUT}.p1)", f"v({DUT}.p1b)"),
+    "hold_xp": ("v(xbench.vcm)", f"v({DUT}.c2xp)", f"v({DUT}.p1x)", f"v({DUT}.p1xb)"),
+    "hold_xn": ("v(xbench.vcm)", f"v({DUT}.c2xn)", f"v({DUT}.p1x)", f"v({DUT}.p1xb)"),
     "transfer_xp": ("v(outn)", f"v({DUT}.c2xp)", f"v({DUT}.p2x)", f"v({DUT}.p2xb)"),
     "transfer_xn": ("v(outp)", f"v({DUT}.c2xn)", f"v({DUT}.p2x)", f"v({DUT}.p2xb)"),
 }

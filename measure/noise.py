@@ -43,9 +43,10 @@ def island(p_side, n_side, x_side, frequency):
     with the P and the N virtual ground driven in turn. The virtual grounds
     move in antiphase, so the coupling between them counts twice: once in the
     driven node's own current and once in the held node's. x_side holds the
-    current of the C2X outer plate driven alone. In the low range's transfer
-    phase that plate floats on its array parasitic, the open hold_x and
-    transfer_x switches and its wire.
+    current of the C2X outer plate driven alone. In the low range that plate
+    floats on its array parasitic, the open hold_x and transfer_x switches and
+    its wire. The island here holds the whole of C2X; range_island gives the
+    island of each range.
     """
     amplifier = capacitance(frequency, p_side["i(vota_inp)"], OTA_DRIVE)
     switch = capacitance(frequency, p_side["i(vsw_b)"])
@@ -71,13 +72,32 @@ def island(p_side, n_side, x_side, frequency):
     }
 
 
+def range_island(capacitances, high):
+    """The island capacitances of one range, in F.
+
+    In the high range hold_x holds the C2X outer plate at vcm in the reset
+    phase, so the island holds the whole of C2X and the plate is driven. In
+    the low range hold_x and transfer_x never close, so the plate floats with
+    a fixed charge. The island then sees C2X only in series with the plate's
+    own capacitance, and no charge passes through it, so it has no share.
+    """
+    extension, plate = capacitances["extension"], capacitances["floating"]
+    if high:
+        return {**capacitances, "island_extension": extension, "driven_extension": extension}
+    if extension <= 0 or plate <= 0:
+        raise ValueError("C2X and its outer plate must be positive in the low range")
+    series = extension * plate / (extension + plate)
+    return {**capacitances, "island": capacitances["island"] - extension + series,
+            "island_extension": series, "driven_extension": 0.0}
+
+
 def shares(capacitances):
-    """Weights of the driven plates in the island charge, each its share of the island."""
+    """Weights of the driven plates in the island charge of one range, each its share of the island."""
     total = capacitances["island"]
     if total <= 0:
         raise ValueError("the island has no capacitance")
     return {"share_c2": capacitances["feedback"] / total,
-            "share_c2x": capacitances["extension"] / total,
+            "share_c2x": capacitances["driven_extension"] / total,
             "share_plate": PLATE / total,
             "share_ref": capacitances["reference"] / total}
 
@@ -126,12 +146,15 @@ def read_point(path, names):
 
 
 def read_island(folder):
+    """The island capacitances of the run's range, and whether the range is high."""
     p_side = read_point(os.path.join(folder, P_SIDE_FILE), ["frequency"] + P_SIDE)
     n_side = read_point(os.path.join(folder, N_SIDE_FILE), ["frequency"] + N_SIDE)
     x_side = read_point(os.path.join(folder, X_FILE), ["frequency"] + X_SIDE)
     if not p_side["frequency"] == n_side["frequency"] == x_side["frequency"]:
         raise ValueError("the probe runs are at different frequencies")
-    return island(p_side, n_side, x_side, p_side["frequency"])
+    tran = read_wrdata(os.path.join(folder, TRAN_FILE), ["v(vdd)", "v(range2)"])
+    high = tran["v(range2)"][-1] > tran["v(vdd)"][-1] / 2
+    return range_island(island(p_side, n_side, x_side, p_side["frequency"]), high), high
 
 
 def noise_ff(reset_vrms, total_capacitance, feedback_capacitance, transfer_vrms, sensitivity):
@@ -150,25 +173,6 @@ def noise_ff(reset_vrms, total_capacitance, feedback_capacitance, transfer_vrms,
     reset = total_capacitance * reset_vrms / feedback_capacitance / sensitivity
     transfer = transfer_vrms / sensitivity
     return 1e15 * math.hypot(reset, transfer), 1e15 * reset, 1e15 * transfer
-
-
-def floating_charge(extension, floating, total_capacitance, celsius):
-    """rms differential charge that the floating C2X plates hand to C2 in the low range.
-
-    hold_x opens after the island is frozen and leaves kT/C on each outer
-    plate. The plate's node sees its own parasitic and C2X in series with the
-    rest of the island. With the virtual ground held in the transfer phase,
-    the share C2X / (C2X + parasitic) of that charge reaches the island side.
-    The two sides are independent.
-    """
-    if extension <= 0 or floating <= 0 or total_capacitance <= extension:
-        raise ValueError("the extension, its plate and the island must be positive, the island larger")
-    kelvin = celsius + 273.15
-    if kelvin <= 0:
-        raise ValueError(f"temperature {celsius} C is below absolute zero")
-    node = floating + extension * (total_capacitance - extension) / total_capacitance
-    share = extension / (extension + floating)
-    return share * math.sqrt(2 * BOLTZMANN * kelvin * node)
 
 
 def ktc_floor_ff(total_capacitance, feedback_capacitance, sensitivity, celsius):
@@ -207,13 +211,12 @@ def sensitivity_v_per_f(reference_voltage, feedback_capacitance):
     return 2 * reference_voltage / feedback_capacitance
 
 
-def read_run(folder, celsius):
-    """Island capacitances, range, sensitivity and the noise of a run at a temperature.
+def read_run(folder):
+    """Island capacitances, range, sensitivity and the noise of a run.
 
-    In the high range C2X joins C2 in the transfer phase, and in the low range
-    its floating outer plates add their own frozen charge.
+    In the high range C2X joins C2 in the transfer phase.
     """
-    capacitances = read_island(folder)
+    capacitances, high = read_island(folder)
 
     # check that the island step wrote the shares of these probes
     applied = read_raw(os.path.join(folder, SHARES_FILE), SHARES)
@@ -221,31 +224,26 @@ def read_run(folder, celsius):
         if not math.isclose(applied[name], value, rel_tol=1e-9):
             raise ValueError(f"{SHARES_FILE} holds {name} {applied[name]!r}, the probes give {value!r}")
 
-    tran = read_wrdata(os.path.join(folder, TRAN_FILE), ["v(vr2)", "v(vdd)", "v(range2)"])
-    high = tran["v(range2)"][-1] > tran["v(vdd)"][-1] / 2
+    tran = read_wrdata(os.path.join(folder, TRAN_FILE), ["v(vr2)"])
     feedback = capacitances["feedback"] + (capacitances["extension"] if high else 0.0)
-    charge = 0.0 if high else floating_charge(capacitances["extension"], capacitances["floating"],
-                                               capacitances["island"], celsius)
     reset = read_point(os.path.join(folder, RESET_FILE), ["onoise_total"])["onoise_total"]
     transfer = read_point(os.path.join(folder, TRANSFER_FILE), ["onoise_total"])["onoise_total"]
     return {**capacitances, "range": int(high), "feedback_total": feedback,
             "sensitivity": sensitivity_v_per_f(tran["v(vr2)"][-1], feedback),
-            "reset_vrms": reset, "transfer_vrms": transfer, "floating_charge": charge}
+            "reset_vrms": reset, "transfer_vrms": transfer}
 
 
 def terms(run):
     """The noise terms of a run in fF rms of dC, by name, and their total."""
-    _, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback_total"],
-                                  run["transfer_vrms"], run["sensitivity"])
-    floating = 1e15 * run["floating_charge"] / run["feedback_total"] / run["sensitivity"]
-    return {"reset": reset, "transfer": transfer, "floating": floating,
-            "total": math.sqrt(reset ** 2 + transfer ** 2 + floating ** 2)}
+    total, reset, transfer = noise_ff(run["reset_vrms"], run["island"], run["feedback_total"],
+                                      run["transfer_vrms"], run["sensitivity"])
+    return {"reset": reset, "transfer": transfer, "total": total}
 
 
-def breakdown(folder, celsius):
-    """The noise terms of a run folder at a temperature in fF rms of dC, by name; they add in power."""
-    parts = terms(read_run(folder, celsius))
-    return {name: parts[name] for name in ("reset", "transfer", "floating") if parts[name] > 0}
+def breakdown(folder):
+    """The noise terms of a run folder in fF rms of dC, by name; they add in power."""
+    parts = terms(read_run(folder))
+    return {name: parts[name] for name in ("reset", "transfer")}
 
 
 def island_main():
@@ -253,31 +251,35 @@ def island_main():
     if len(sys.argv) != 3:
         raise ValueError("usage: python3 -m measure.noise island FOLDER")
     folder = sys.argv[2]
-    capacitances = read_island(folder)
+    capacitances, high = read_island(folder)
     weights = shares(capacitances)
     write_raw(os.path.join(folder, SHARES_FILE), weights)
-    print(f"noise: island {capacitances['island'] * 1e15:.6g} fF, C2 {capacitances['feedback'] * 1e15:.6g} fF, "
-          f"C2 share {weights['share_c2']:.6g}, written to {SHARES_FILE}")
+    print(f"noise: range {'high' if high else 'low'}, island {capacitances['island'] * 1e15:.6g} fF, "
+          f"C2 {capacitances['feedback'] * 1e15:.6g} fF, C2 share {weights['share_c2']:.6g}, "
+          f"C2X share {weights['share_c2x']:.6g}, written to {SHARES_FILE}")
 
 
 def main():
     folder = run_folder()
     celsius = run_temperature()
-    run = read_run(folder, celsius)
+    run = read_run(folder)
     print(f"noise: range {'high' if run['range'] else 'low'}, reset {run['reset_vrms']:.6g} V rms, "
           f"transfer {run['transfer_vrms']:.6g} V rms, sensitivity {run['sensitivity']:.6g} V/F")
     report({"c2_ff": 1e15 * run["feedback"], "c2x_ff": 1e15 * run["extension"],
             "cref_ff": 1e15 * run["reference"], "island_amplifier_ff": 1e15 * run["amplifier"],
             "island_switch_ff": 1e15 * run["switch"], "island_ff": 1e15 * run["island"],
-            "c2x_plate_ff": 1e15 * run["floating"]})
+            "island_c2x_ff": 1e15 * run["island_extension"], "c2x_plate_ff": 1e15 * run["floating"]})
 
     # refer every part to dC and compare the reset part with its kT/C floor
     parts = terms(run)
     floor = ktc_floor_ff(run["island"], run["feedback_total"], run["sensitivity"], celsius)
     print(f"noise: reset part {parts['reset']:.4g} fF, transfer part {parts['transfer']:.4g} fF, "
-          f"floating C2X part {parts['floating']:.4g} fF, reset floor {floor:.4g} fF")
+          f"reset floor {floor:.4g} fF")
+
+    # The C2X plates sample no kT/C of their own: hold_x closes in every p1 of the high range,
+    # where its charge leaves with the transfer, and never closes in the low range.
     report({"noise_ff": parts["total"], "noise_reset_ff": parts["reset"],
-            "noise_transfer_ff": parts["transfer"], "noise_floating_ff": parts["floating"],
+            "noise_transfer_ff": parts["transfer"], "noise_floating_ff": 0.0,
             "noise_reset_floor_ff": floor, "noise_reset_ratio": parts["reset"] / floor})
 
 

@@ -5,8 +5,8 @@ import os
 from measure import wave
 from measure.table import main_guard, report, run_folder
 
-PHASES = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2x", "p2xb", "p2e"]
-RANGE_PHASES = ["p2x", "p2xb"]
+PHASES = ["p1", "p1b", "p1x", "p1xb", "p1e", "p1eb", "p2", "p2b", "p2x", "p2xb", "p2e"]
+RANGE_PHASES = ["p1x", "p1xb", "p2x", "p2xb"]
 HOLD_START_S = 0.2e-6
 HOLD_STOP_S = 1.95e-6
 CYCLE_START_S = 2.5e-6
@@ -22,9 +22,29 @@ COMPLEMENTS = [
     ("t_p2b_rise", "t_p2_fall"),
 ]
 RANGE_COMPLEMENTS = [
+    ("t_p1xb_rise", "t_p1x_fall"),
+    ("t_p1xb_fall", "t_p1x_rise"),
     ("t_p2xb_fall", "t_p2x_rise"),
     ("t_p2xb_rise", "t_p2x_fall"),
 ]
+
+# spans between edges, each as (later edge, earlier edge)
+RELATIONS = {
+    "gap12_ns": ("t_p2_rise", "t_p1_fall"),
+    "gap21_ns": ("t_p1e_rise", "t_p2_fall"),
+    "p1e_lead_ns": ("t_p1_fall", "t_p1e_fall"),
+    "p1_lag_ns": ("t_p1_rise", "t_p1e_rise"),
+    "strobe_lead_ns": ("t_p2_fall", "t_p2e_fall"),
+    "strobe_start_ns": ("t_p2e_rise", "t_p2_rise"),
+}
+RANGE_RELATIONS = {
+    "p1x_rise_lag_ns": ("t_p1x_rise", "t_p1_rise"),
+    "p1x_fall_lag_ns": ("t_p1x_fall", "t_p1_fall"),
+    "p2x_rise_lag_ns": ("t_p2x_rise", "t_p2_rise"),
+    "p2x_fall_lag_ns": ("t_p2x_fall", "t_p2_fall"),
+    "gap12x_ns": ("t_p2x_rise", "t_p1x_fall"),
+    "gap21x_ns": ("t_p1x_rise", "t_p2x_fall"),
+}
 
 
 def hold_levels(time, phases, start, stop):
@@ -58,7 +78,7 @@ def range_high(time, level, vdd):
 
 
 def switching(high):
-    """Names of the phases that switch, with p2x and p2xb only in the high range."""
+    """Names of the phases that switch, with p1x, p1xb, p2x and p2xb only in the high range."""
     return [name for name in PHASES if high or name not in RANGE_PHASES]
 
 
@@ -68,14 +88,14 @@ def phase_crossings(time, phases, vdd, after):
             for name, values in phases.items() for edge in ("rise", "fall")}
 
 
+def intervals_ns(times, spans):
+    """Each named span from its first edge to its second, in ns, from a table of (second, first) edges."""
+    return {name: 1e9 * (times[second] - times[first]) for name, (second, first) in spans.items()}
+
+
 def relations_ns(times):
     """Non-overlap gaps, early-phase leads and strobe placement, in ns."""
-    return {"gap12_ns": 1e9 * (times["t_p2_rise"] - times["t_p1_fall"]),
-            "gap21_ns": 1e9 * (times["t_p1e_rise"] - times["t_p2_fall"]),
-            "p1e_lead_ns": 1e9 * (times["t_p1_fall"] - times["t_p1e_fall"]),
-            "p1_lag_ns": 1e9 * (times["t_p1_rise"] - times["t_p1e_rise"]),
-            "strobe_lead_ns": 1e9 * (times["t_p2_fall"] - times["t_p2e_fall"]),
-            "strobe_start_ns": 1e9 * (times["t_p2e_rise"] - times["t_p2_rise"])}
+    return intervals_ns(times, RELATIONS)
 
 
 def skew_max_ns(times, pairs=COMPLEMENTS):
@@ -87,21 +107,30 @@ def skew_max_ns(times, pairs=COMPLEMENTS):
 
 
 def range_alignment_ns(times):
-    """p2x's rise and fall after p2's, in ns; a negative figure means p2x is early."""
-    missing = sorted({"t_p2x_rise", "t_p2x_fall", "t_p2_rise", "t_p2_fall"} - set(times))
+    """p1x's and p2x's edges after p1's and p2's, and the gaps between p1x and p2x, in ns.
+
+    A negative lag means that the range output is early. The gaps run from
+    p1x falling to p2x rising and from p2x falling to p1x rising, so that a
+    negative gap means that hold_x and transfer_x overlap.
+    """
+    missing = sorted({edge for pair in RANGE_RELATIONS.values() for edge in pair} - set(times))
     if missing:
         raise ValueError(f"no edge time for {', '.join(missing)}")
-    return {"p2x_rise_lag_ns": 1e9 * (times["t_p2x_rise"] - times["t_p2_rise"]),
-            "p2x_fall_lag_ns": 1e9 * (times["t_p2x_fall"] - times["t_p2_fall"])}
+    return intervals_ns(times, RANGE_RELATIONS)
 
 
-def range_idle_mv(time, phases, supply, start, stop):
-    """Largest distance of p2x from ground and of p2xb from the supply over [start, stop], in mV."""
-    missing = [name for name in RANGE_PHASES if name not in phases]
+def range_idle_mv(time, phases, supply, start, stop, true):
+    """Largest distance of a range output from ground and of its complement from the supply, in mV.
+
+    true names the output (p1x or p2x), and its complement is true + "b".
+    """
+    missing = [name for name in (true, true + "b") if name not in phases]
     if missing:
         raise ValueError(f"no waveform for {', '.join(missing)}")
-    lowest, highest = wave.peak(time, phases["p2x"], start, stop)
-    below = [value - rail for value, rail in zip(phases["p2xb"], supply)]
+    if len(supply) != len(phases[true + "b"]):
+        raise ValueError(f"the supply has {len(supply)} points for {len(phases[true + 'b'])}")
+    lowest, highest = wave.peak(time, phases[true], start, stop)
+    below = [value - rail for value, rail in zip(phases[true + "b"], supply)]
     lowest_b, highest_b = wave.peak(time, below, start, stop)
     return 1e3 * max(abs(lowest), abs(highest), abs(lowest_b), abs(highest_b))
 
@@ -144,7 +173,8 @@ def main():
              "t_p1e_rise", "t_p1_rise", "t_p1b_rise", "t_p1b_fall", "t_p1eb_rise", "t_p1eb_fall",
              "t_p2b_fall", "t_p2b_rise"]
     if high:
-        order += ["t_p2x_rise", "t_p2x_fall", "t_p2xb_fall", "t_p2xb_rise"]
+        order += ["t_p1x_fall", "t_p1x_rise", "t_p1xb_rise", "t_p1xb_fall",
+                  "t_p2x_rise", "t_p2x_fall", "t_p2xb_fall", "t_p2xb_rise"]
     report({name: times[name] for name in order})
 
     # every switching edge, 10 % to 90 %
@@ -166,9 +196,10 @@ def main():
     if high:
         figures.update(range_alignment_ns(times))
     else:
-        # check that p2x and p2xb sit at their rails through the whole run
-        figures["p2x_idle_mv"] = range_idle_mv(time, phases, data["v(vdd)"], time[0], time[-1])
-        figures["p2x_idle_ok"] = 1 if figures["p2x_idle_mv"] < 1e3 * 0.1 * vdd else 0
+        # check that the range pairs sit at their rails through the whole run
+        for true in ("p1x", "p2x"):
+            figures[f"{true}_idle_mv"] = range_idle_mv(time, phases, data["v(vdd)"], time[0], time[-1], true)
+            figures[f"{true}_idle_ok"] = 1 if figures[f"{true}_idle_mv"] < 1e3 * 0.1 * vdd else 0
     figures["edge_max_ns"] = 1e9 * max(edges)
     figures["overshoot_mv"] = overshoot_mv(time, phases, data["v(vdd)"], CYCLE_START_S, CYCLE_STOP_S)
     figures["idd_ua"] = 1e6 * idd

@@ -270,7 +270,7 @@ def pedestal(folder, vdd, feedback_ff):
 
 def noise_estimate(folder):
     """Input-referred noise per sample, fF of dC, from the noise run at the run's temperature."""
-    return noise.terms(noise.read_run(folder, noise.run_temperature()))["total"]
+    return noise.terms(noise.read_run(folder))["total"]
 
 
 def transistor_gain(folder, vdd, full_scale_ff):

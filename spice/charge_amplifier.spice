@@ -3,8 +3,8 @@
 .subckt charge_amplifier stp stn mass outp outn sample clk en range ibias vcm vr vdd vss
 
 * phases
-xphase clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb sample vdd vss phase_generator
-xclock_lines p1 p1b p1e p1eb p2 p2b p2x p2xb sample vss clock_lines
+xphase clk en range p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample vdd vss phase_generator
+xclock_lines p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample vss clock_lines
 
 * amplifier and its common-mode loop
 xota stp stn outp outn cmfb vbcm ibias en vdd vss ota
@@ -24,9 +24,9 @@ xtransfer_p outn c2p p2 p2b vdd vss tg_switch
 xtransfer_n outp c2n p2 p2b vdd vss tg_switch
 
 * outer plates of C2X: vcm in p1, output in p2 of the high range
-* In the low range p2x stays low and c2xp and c2xn float from the fall of p1.
-xhold_xp vcm c2xp p1 p1b vdd vss tg_switch
-xhold_xn vcm c2xn p1 p1b vdd vss tg_switch
+* In the low range p1x and p2x stay low, so c2xp and c2xn float and C2X keeps its charge.
+xhold_xp vcm c2xp p1x p1xb vdd vss tg_switch
+xhold_xn vcm c2xn p1x p1xb vdd vss tg_switch
 xtransfer_xp outn c2xp p2x p2xb vdd vss tg_switch
 xtransfer_xn outp c2xn p2x p2xb vdd vss tg_switch
 
@@ -52,9 +52,11 @@ cwire_ref ref vss 5f
 * Estimated loads of the clock lines
 * Each line's length is taken from the channel's floorplan at 0.15 fF/um of met2, with its vias
 * and drops. The switch row is 260 um long and the phase generator sits at its end.
-.subckt clock_lines p1 p1b p1e p1eb p2 p2b p2x p2xb sample vss
+.subckt clock_lines p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb sample vss
 cline_p1 p1 vss 65f $ 420 um: the switch row, the CMFB and the reference driver
 cline_p1b p1b vss 65f $ 420 um: the switch row, the CMFB and the mass driver
+cline_p1x p1x vss 45f $ 280 um: the switch row only
+cline_p1xb p1xb vss 45f $ 280 um: the switch row only
 cline_p1e p1e vss 40f $ 250 um: across the macro to the reset switches
 cline_p1eb p1eb vss 40f $ 250 um: across the macro to the reset switches
 cline_p2 p2 vss 55f $ 360 um: the switch row and the CMFB

@@ -1,5 +1,5 @@
 * Two-phase clock generator
-.subckt phase_generator clk en range p1 p1b p1e p1eb p2 p2b p2x p2xb p2e vdd vss
+.subckt phase_generator clk en range p1 p1b p1x p1xb p1e p1eb p2 p2b p2x p2xb p2e vdd vss
 
 * Invert the clock
 xmn_clk_b clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock line
@@ -13,7 +13,7 @@ xmn_phase1_p2 phase1 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xmp_phase1_clk phase1_pull clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the snap current
 xmp_phase1_en phase1_pull en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold only
 xmp_phase1_p2 phase1 p2 phase1_pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 um channel sets the gap ramp
-xcap_phase1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 54 fF ramp capacitor
+xcap_phase1 phase1 vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 35 fF ramp capacitor beside 18 fF of drawn wiring
 * Snap phase1 high once phase1_b starts to fall, so that p1e gets a short edge from a slow ramp.
 * The snap device hangs from phase1_pull, which is cut off while clk is low, so it never fights the pull-down.
 xmp_phase1_snap phase1 phase1_b phase1_pull vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stronger than the ramp device
@@ -104,9 +104,9 @@ xmp_phase2_clk phase2_b clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.
 xmp_phase2_en phase2_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold only
 xmp_phase2_p1b phase2_b p1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds phase2_b high until p1 falls
 * Load phase2_b with PMOS gate capacitance rather than a MIM capacitor. The channel is inverted only below
-* vdd - |Vtp|, so the load shrinks at the slow corners. The strobe lead then spreads 1.65 to 1 over the corners
+* vdd - |Vtp|, so the load shrinks at the slow corners. The strobe lead then spreads 1.7 to 1 over the corners
 * against 3.7 to 1 with a MIM capacitor.
-xmp_phase2_load vdd phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=9.5 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ about 0.7 pF when inverted
+xmp_phase2_load vdd phase2_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=8.5 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ about 0.6 pF when inverted, centres the strobe lead as drawn
 
 * Split drive2_b
 xmn_phase2 phase2 phase2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ramp
@@ -178,6 +178,42 @@ xmn_cancel_p2x p2x pre_p2xb p2x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.72
 xmp_cancel_p2x p2x pre_p2xb p2x vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2x
 xmn_cancel_p2xb p2xb pre_p2x p2xb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2xb
 xmp_cancel_p2xb p2xb pre_p2x p2xb vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2xb
+
+* Gate late1 with range
+* late1x is NOR(delay1, range_b) and feeds a copy of the p1 pair's chain, so p1x and p1xb keep the
+* alignment of every other pair. In the low range late1x stays low, which holds p1x at vss and p1xb at vdd.
+* The delay1 device sits at vdd. With range_b's device there instead, the stack lost to the split's latch
+* at ss_cold and p1x rose 1.8 ns after p1.
+xmn_late1x_delay late1x delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as xmn_late1
+xmn_late1x_range late1x range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold, least drain load on late1x
+xmp_late1x_delay late1x_stack delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ series pair, p1x within 0.12 ns of p1 at every corner
+xmp_late1x_range late1x range_b late1x_stack vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ series pair, p1x within 0.12 ns of p1 at every corner
+
+* Split late1x
+xmn_late1x_b late1x_b late1x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmn_late1_b
+xmp_late1x_b late1x_b late1x vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xmp_late1_b
+xmn_pass_1x late1x_pass vdd late1x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmn_pass_1
+xmp_pass_1x late1x_pass vss late1x vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as xmp_pass_1
+xmn_latch_1x_pass late1x_pass late1x_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmn_latch_1_pass
+xmp_latch_1x_pass late1x_pass late1x_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_1_pass
+xmn_latch_1x_b late1x_b late1x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmn_latch_1_b
+xmp_latch_1x_b late1x_b late1x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_1_b
+xmn_pre_p1x pre_p1x late1x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ 8 % over pre_p1xb, the pass half is the slower
+xmp_pre_p1x pre_p1x late1x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 8 % over pre_p1xb, the pass half is the slower
+xmn_pre_p1xb pre_p1xb late1x_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xmn_pre_p1b
+xmp_pre_p1xb pre_p1xb late1x_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xmp_pre_p1b
+
+* Drive p1x and p1xb
+xmn_p1x p1x pre_p1x vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2x, two switches
+xmp_p1x p1x pre_p1x vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2x, two switches
+xmn_p1xb p1xb pre_p1xb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2xb, two switches
+xmp_p1xb p1xb pre_p1xb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2xb, two switches
+xcap_p1x p1x vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, as p2x
+xcap_p1xb p1xb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 32 fF, as p2xb
+xmn_cancel_p1x p1x pre_p1xb p1x vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p1x
+xmp_cancel_p1x p1x pre_p1xb p1x vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p1x
+xmn_cancel_p1xb p1xb pre_p1x p1xb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p1xb
+xmp_cancel_p1xb p1xb pre_p1x p1xb vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p1xb
 
 * Gate the strobe
 * p2e falls straight from the rising clock, ahead of p2 by the phase2_b ramp.

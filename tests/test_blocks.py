@@ -392,8 +392,9 @@ def test_phase_range_pin_high_low_or_refused():
     time = [k * 1e-9 for k in range(10)]
     assert phase.range_high(time, [1.79] * 10, 1.8) is True
     assert phase.range_high(time, [0.01] * 10, 1.8) is False
-    assert "p2x" in phase.switching(True) and "p2xb" in phase.switching(True)
-    assert "p2x" not in phase.switching(False) and "p2xb" not in phase.switching(False)
+    for name in ("p1x", "p1xb", "p2x", "p2xb"):
+        assert name in phase.switching(True)
+        assert name not in phase.switching(False)
     with pytest.raises(ValueError):
         phase.range_high(time, [0.9] * 10, 1.8)
     with pytest.raises(ValueError):
@@ -409,6 +410,10 @@ def test_phase_skew_takes_the_range_pair_in_both_orders():
     assert phase.skew_max_ns(times) == pytest.approx(0.02)
     times["t_p2xb_fall"], times["t_p1eb_rise"] = 20e-12, -45e-12
     assert phase.skew_max_ns(times, pairs) == pytest.approx(0.045)
+    times["t_p1xb_rise"] = 47e-12
+    assert phase.skew_max_ns(times, pairs) == pytest.approx(0.047)
+    times["t_p1xb_rise"], times["t_p1x_fall"] = 0.0, 48e-12
+    assert phase.skew_max_ns(times, pairs) == pytest.approx(0.048)
     del times["t_p2xb_rise"]
     with pytest.raises(ValueError):
         phase.skew_max_ns(times, pairs)
@@ -417,11 +422,22 @@ def test_phase_skew_takes_the_range_pair_in_both_orders():
 
 
 def test_phase_range_alignment_signs():
-    times = {"t_p2_rise": 3.019e-6, "t_p2_fall": 4.004e-6, "t_p2x_rise": 3.0187e-6, "t_p2x_fall": 4.00405e-6}
+    times = {"t_p2_rise": 3.019e-6, "t_p2_fall": 4.004e-6, "t_p2x_rise": 3.0187e-6, "t_p2x_fall": 4.00405e-6,
+             "t_p1_fall": 3.005e-6, "t_p1_rise": 4.018e-6, "t_p1x_fall": 3.00508e-6, "t_p1x_rise": 4.0178e-6}
     figures = phase.range_alignment_ns(times)
     assert figures["p2x_rise_lag_ns"] == pytest.approx(-0.3, abs=1e-6)
     assert figures["p2x_fall_lag_ns"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["p1x_fall_lag_ns"] == pytest.approx(0.08, abs=1e-6)
+    assert figures["p1x_rise_lag_ns"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["gap12x_ns"] == pytest.approx(13.62, abs=1e-6)
+    assert figures["gap21x_ns"] == pytest.approx(13.75, abs=1e-6)
+    times["t_p1x_fall"], times["t_p2x_rise"] = 3.0187e-6, 3.00508e-6
+    assert phase.range_alignment_ns(times)["gap12x_ns"] == pytest.approx(-13.62, abs=1e-6)
     del times["t_p2x_fall"]
+    with pytest.raises(ValueError):
+        phase.range_alignment_ns(times)
+    times["t_p2x_fall"] = 4.00405e-6
+    del times["t_p1x_rise"]
     with pytest.raises(ValueError):
         phase.range_alignment_ns(times)
 
@@ -430,15 +446,28 @@ def test_phase_range_idle_takes_the_larger_departure():
     time = [k * 1e-9 for k in range(10)]
     supply = [1.8] * 10
     waves = {"p2x": [0.0] * 10, "p2xb": [1.8] * 10}
-    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1]) == pytest.approx(0.0)
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p2x") == pytest.approx(0.0)
     waves["p2x"][3], waves["p2xb"][6] = 0.3, 1.7
-    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1]) == pytest.approx(300.0)
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p2x") == pytest.approx(300.0)
     waves["p2x"][3], waves["p2xb"][6] = -0.1, 1.3
-    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1]) == pytest.approx(500.0)
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p2x") == pytest.approx(500.0)
     with pytest.raises(ValueError):
-        phase.range_idle_mv(time, {"p2x": waves["p2x"]}, supply, time[0], time[-1])
+        phase.range_idle_mv(time, {"p2x": waves["p2x"]}, supply, time[0], time[-1], "p2x")
     with pytest.raises(ValueError):
-        phase.range_idle_mv(time, waves, supply[:5], time[0], time[-1])
+        phase.range_idle_mv(time, waves, supply[:5], time[0], time[-1], "p2x")
+    with pytest.raises(ValueError):
+        phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p1x")
+
+
+def test_phase_range_idle_reads_each_pair_alone():
+    time = [k * 1e-9 for k in range(10)]
+    supply = [1.8] * 10
+    waves = {"p1x": [0.0] * 10, "p1xb": [1.8] * 10, "p2x": [0.0] * 10, "p2xb": [1.8] * 10}
+    waves["p1xb"][4] = 1.6
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p1x") == pytest.approx(200.0)
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p2x") == pytest.approx(0.0)
+    waves["p1xb"][4], waves["p1x"][2] = 1.8, 0.05
+    assert phase.range_idle_mv(time, waves, supply, time[0], time[-1], "p1x") == pytest.approx(50.0)
 
 
 def _edge_pair(time, rise, fall, vdd=1.8):
@@ -448,8 +477,13 @@ def _edge_pair(time, rise, fall, vdd=1.8):
     return pulse, [vdd - value for value in pulse]
 
 
-def _write_phase_run(folder, range_level, p2x_switches, complement_lag=40e-12):
-    """phase.txt with the edges of PHASE_EDGES, and p2x 0.3 ns early on its rise and 50 ps late on its fall."""
+def _write_phase_run(folder, range_level, p2x_switches, complement_lag=40e-12, p1x_switches=None,
+                     p1x_complement_lag=30e-12):
+    """phase.txt with the edges of PHASE_EDGES, p2x 0.3 ns early on its rise and 50 ps late on its fall,
+    and p1x 80 ps late on its fall and 0.2 ns early on its rise.
+
+    p1x switches with p2x unless p1x_switches says otherwise.
+    """
     time = _phase_time()
     waves = _phase_waves(time)
     if p2x_switches:
@@ -458,6 +492,13 @@ def _write_phase_run(folder, range_level, p2x_switches, complement_lag=40e-12):
         waves["p2xb"] = [1.8 - value for value in late_fall]
     else:
         waves["p2x"], waves["p2xb"] = [0.0] * len(time), [1.8] * len(time)
+    if p2x_switches if p1x_switches is None else p1x_switches:
+        low, _ = _edge_pair(time, 3.00508e-6, 4.0178e-6)
+        waves["p1x"] = [1.8 - value for value in low]
+        late, _ = _edge_pair(time, 3.00508e-6 + p1x_complement_lag, 4.0178e-6 + p1x_complement_lag)
+        waves["p1xb"] = late
+    else:
+        waves["p1x"], waves["p1xb"] = [0.0] * len(time), [1.8] * len(time)
     columns = {f"v({name})": waves[name] for name in phase.PHASES}
     columns.update({"v(range)": [range_level] * len(time), "v(vdd)": [1.8] * len(time),
                     "i(vsense)": [-2e-6] * len(time)})
@@ -472,10 +513,21 @@ def test_phase_command_in_the_high_range(tmp_path, monkeypatch, capsys):
     assert figures["skew_max_ns"] == [pytest.approx(0.04, abs=5e-4)]
     assert figures["p2x_rise_lag_ns"] == [pytest.approx(-0.3, abs=1e-3)]
     assert figures["p2x_fall_lag_ns"] == [pytest.approx(0.05, abs=1e-3)]
+    assert figures["p1x_fall_lag_ns"] == [pytest.approx(0.08, abs=1e-3)]
+    assert figures["p1x_rise_lag_ns"] == [pytest.approx(-0.2, abs=1e-3)]
+    assert figures["gap12x_ns"] == [pytest.approx(13.62, abs=1e-3)]
+    assert figures["gap21x_ns"] == [pytest.approx(13.75, abs=1e-3)]
     assert figures["gap12_ns"] == [pytest.approx(14.0, abs=1e-3)]
     assert figures["idd_ua"] == [pytest.approx(-2.0)]
     assert figures["hold_ok"] == [1]
-    assert "p2x_idle_mv" not in figures
+    assert "p2x_idle_mv" not in figures and "p1x_idle_mv" not in figures
+
+
+def test_phase_command_takes_the_p1x_pair_into_the_skew(tmp_path, monkeypatch, capsys):
+    _write_phase_run(tmp_path, 1.8, True, complement_lag=20e-12, p1x_complement_lag=45e-12)
+    run_main(phase, tmp_path, monkeypatch)
+    figures = printed(capsys)
+    assert figures["pair_skew_ps"] == [pytest.approx(45.0, abs=0.5)]
 
 
 def test_phase_command_in_the_low_range(tmp_path, monkeypatch, capsys):
@@ -484,8 +536,10 @@ def test_phase_command_in_the_low_range(tmp_path, monkeypatch, capsys):
     figures = printed(capsys)
     assert figures["p2x_idle_mv"] == [pytest.approx(0.0)]
     assert figures["p2x_idle_ok"] == [1]
+    assert figures["p1x_idle_mv"] == [pytest.approx(0.0)]
+    assert figures["p1x_idle_ok"] == [1]
     assert figures["pair_skew_ps"] == [pytest.approx(0.0, abs=0.5)]
-    assert "p2x_rise_lag_ns" not in figures
+    assert "p2x_rise_lag_ns" not in figures and "gap12x_ns" not in figures
 
 
 def test_phase_command_shows_p2x_switching_in_the_low_range(tmp_path, monkeypatch, capsys):
@@ -494,6 +548,15 @@ def test_phase_command_shows_p2x_switching_in_the_low_range(tmp_path, monkeypatc
     figures = printed(capsys)
     assert figures["p2x_idle_mv"] == [pytest.approx(1800.0)]
     assert figures["p2x_idle_ok"] == [0]
+
+
+def test_phase_command_shows_p1x_switching_in_the_low_range(tmp_path, monkeypatch, capsys):
+    _write_phase_run(tmp_path, 0.0, False, p1x_switches=True)
+    run_main(phase, tmp_path, monkeypatch)
+    figures = printed(capsys)
+    assert figures["p1x_idle_mv"] == [pytest.approx(1800.0)]
+    assert figures["p1x_idle_ok"] == [0]
+    assert figures["p2x_idle_ok"] == [1]
 
 
 @pytest.mark.parametrize("range_level, p2x_switches", [(1.8, False), (0.9, True)])

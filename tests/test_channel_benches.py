@@ -279,7 +279,7 @@ def test_excitation_edges_fail_without_an_edge():
 
 # channel: the post on a synthetic run
 
-def channel_run(folder, oxide_peak_volts=1.812, drop=None, period=2 * US):
+def channel_run(folder, oxide_peak_volts=1.812, drop=None, period=2 * US, oxide_node="v(xbench.xdut.xhold_n.gate)"):
     """A channel run folder whose figures are known.
 
     The synthetic cycle of edge_corners moves with the period to the fifth
@@ -319,7 +319,7 @@ def channel_run(folder, oxide_peak_volts=1.812, drop=None, period=2 * US):
     for vector in sorted(vectors):
         oxide[vector] = [0.9] * 4
     oxide["v(vdd)"] = [vdd] * 4
-    oxide["v(xbench.xdut.xhold_n.gate)"] = [2.9, 0.9, 0.9 + oxide_peak_volts, 2.9]
+    oxide[oxide_node] = [2.9, 0.9, 0.9 + oxide_peak_volts, 2.9]
     write_wrdata(folder / channel.OXIDE_FILE, "time", oxide)
 
 
@@ -345,6 +345,18 @@ def test_channel_post_windows_follow_the_period(tmp_path, monkeypatch, capsys):
     assert float(printed["period_us"]) == pytest.approx(8.0)
     assert float(printed["tsample6"]) == pytest.approx(48.001 * US, rel=1e-6)
     # the peak at 5.5 periods lies inside the last cycle, the ends outside it
+    assert float(printed["oxide_excess_mv"]) == pytest.approx(12.0, abs=1e-3)
+
+
+def test_channel_hold_x_takes_its_own_clock_pair(tmp_path, monkeypatch, capsys):
+    for name in ("hold_xp", "hold_xn"):
+        nodes = channel.switch_nodes(name)
+        assert (nodes["clk"], nodes["clkb"]) == ("v(xbench.xdut.p1x)", "v(xbench.xdut.p1xb)")
+    # p1xb at 0.9 V + 0.912 V stands 1.812 V above ground, which only hold_x's clkb pairs see
+    channel_run(tmp_path, oxide_node="v(xbench.xdut.p1xb)", oxide_peak_volts=0.912)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    channel.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["oxide_excess_mv"]) == pytest.approx(12.0, abs=1e-3)
 
 
@@ -708,26 +720,31 @@ def test_island_refuses_an_outer_plate_without_capacitance():
 
 
 def test_island_shares():
-    weights = noise.shares({"feedback": 750e-15, "extension": 500e-15, "reference": 1e-12, "island": 4e-12})
+    weights = noise.shares({"feedback": 750e-15, "driven_extension": 500e-15, "reference": 1e-12,
+                            "island": 4e-12})
     assert weights == pytest.approx({"share_c2": 0.1875, "share_c2x": 0.125, "share_plate": 0.25,
                                      "share_ref": 0.25})
     with pytest.raises(ValueError):
-        noise.shares({"feedback": 750e-15, "extension": 750e-15, "reference": 1e-12, "island": 0.0})
+        noise.shares({"feedback": 750e-15, "driven_extension": 750e-15, "reference": 1e-12, "island": 0.0})
 
 
-def test_floating_charge_of_a_known_plate():
-    # C2X of 750 fF in series with 4 pF of the rest of the island, beside 50 fF of its own
-    celsius = 105.0
-    node = 50e-15 + 750e-15 * 4000e-15 / 4750e-15
-    expected = 750.0 / 800.0 * math.sqrt(2 * noise.BOLTZMANN * (celsius + 273.15) * node)
-    assert noise.floating_charge(750e-15, 50e-15, 4750e-15, celsius) == pytest.approx(expected)
-    # a larger parasitic keeps more of the charge on its own node
-    assert (noise.floating_charge(750e-15, 200e-15, 4750e-15, celsius)
-            < noise.floating_charge(750e-15, 50e-15, 4750e-15, celsius) * 1.3)
-    for bad in ((0.0, 50e-15, 4750e-15, celsius), (750e-15, 0.0, 4750e-15, celsius),
-                (750e-15, 50e-15, 700e-15, celsius), (750e-15, 50e-15, 4750e-15, -300.0)):
+def test_low_range_island_counts_c2x_in_series_with_its_plate():
+    held = {"feedback": 750e-15, "extension": 750e-15, "reference": 1e-12, "island": 5000e-15,
+            "floating": 50e-15}
+    low = noise.range_island(held, False)
+    # 750 fF in series with 50 fF is 46.875 fF, in place of the whole 750 fF
+    assert low["island"] == pytest.approx(4296.875e-15)
+    assert low["island_extension"] == pytest.approx(46.875e-15)
+    assert noise.shares(low)["share_c2x"] == 0.0
+    assert noise.shares(low)["share_c2"] == pytest.approx(750 / 4296.875)
+    high = noise.range_island(held, True)
+    assert high["island"] == pytest.approx(5000e-15)
+    assert noise.shares(high)["share_c2x"] == pytest.approx(0.15)
+    # a larger plate leaves more of C2X on the island
+    assert noise.range_island({**held, "floating": 200e-15}, False)["island"] > low["island"]
+    for bad in ({**held, "floating": 0.0}, {**held, "extension": 0.0}):
         with pytest.raises(ValueError):
-            noise.floating_charge(*bad)
+            noise.range_island(bad, False)
 
 
 def test_raw_file_round_trip(tmp_path):
@@ -760,37 +777,38 @@ def noise_run(folder, reset_vrms=7.4e-5, transfer_vrms=2.2e-4, vr=0.9, high=Fals
     (folder / noise.TRANSFER_FILE).write_text(f"onoise_total inoise_total\n{transfer_vrms:.10e} 2.0e-3\n")
     if shares:
         noise.write_raw(str(folder / noise.SHARES_FILE),
-                        noise.shares(noise.island(p_side, n_side, x_side, 1e6)))
+                        noise.shares(noise.range_island(noise.island(p_side, n_side, x_side, 1e6), high)))
 
 
 ISLAND_FF = 3550 + 10 + 360 + 21 + 1000 + 1000 + 20
+# C2X of 750 fF in series with its 77 fF plate in the low range
+LOW_ISLAND_FF = ISLAND_FF - 750 + 750 * 77 / 827
 
 
 def test_noise_breakdown_of_a_known_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     noise_run(tmp_path)
-    terms = noise.breakdown(str(tmp_path), 105.0)
-    island = ISLAND_FF * 1e-15
+    terms = noise.breakdown(str(tmp_path))
+    island = LOW_ISLAND_FF * 1e-15
     sensitivity = 2 * 0.9 / 745e-15
+    assert sorted(terms) == ["reset", "transfer"]
     assert terms["reset"] == pytest.approx(1e15 * island * 7.4e-5 / 745e-15 / sensitivity)
     assert terms["transfer"] == pytest.approx(1e15 * 2.2e-4 / sensitivity)
-    charge = noise.floating_charge(750e-15, 77e-15, island, 105.0)
-    assert terms["floating"] == pytest.approx(1e15 * charge / (2 * 0.9))
     # halving vr doubles every term
     noise_run(tmp_path, vr=0.45)
-    assert noise.breakdown(str(tmp_path), 105.0)["transfer"] == pytest.approx(2 * terms["transfer"])
-    assert noise.breakdown(str(tmp_path), 105.0)["floating"] == pytest.approx(2 * terms["floating"])
+    assert noise.breakdown(str(tmp_path))["transfer"] == pytest.approx(2 * terms["transfer"])
+    assert noise.breakdown(str(tmp_path))["reset"] == pytest.approx(2 * terms["reset"])
 
 
-def test_noise_high_range_doubles_the_transfer_part_and_drops_the_floating_one(tmp_path, monkeypatch):
+def test_noise_high_range_doubles_the_transfer_part_and_holds_the_whole_c2x(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     noise_run(tmp_path)
-    low = noise.breakdown(str(tmp_path), 105.0)
+    low = noise.breakdown(str(tmp_path))
     noise_run(tmp_path, high=True)
-    high = noise.breakdown(str(tmp_path), 105.0)
+    high = noise.breakdown(str(tmp_path))
     assert high["transfer"] == pytest.approx(low["transfer"] * (745 + 750) / 745)
-    assert high["reset"] == pytest.approx(low["reset"])
-    assert "floating" not in high
+    # the reset part follows the island, which holds the whole of C2X in the high range
+    assert high["reset"] == pytest.approx(low["reset"] * ISLAND_FF / LOW_ISLAND_FF)
 
 
 def test_noise_post_prints_the_island_and_noise_figures(tmp_path, monkeypatch, capsys):
@@ -804,10 +822,12 @@ def test_noise_post_prints_the_island_and_noise_figures(tmp_path, monkeypatch, c
     assert float(printed["cref_ff"]) == pytest.approx(999.0)
     assert float(printed["island_amplifier_ff"]) == pytest.approx(360.0)
     assert float(printed["island_switch_ff"]) == pytest.approx(21.0)
-    assert float(printed["island_ff"]) == pytest.approx(ISLAND_FF)
+    assert float(printed["island_ff"]) == pytest.approx(LOW_ISLAND_FF)
+    assert float(printed["island_c2x_ff"]) == pytest.approx(750 * 77 / 827)
     assert float(printed["c2x_plate_ff"]) == pytest.approx(77.0)
-    terms = noise.breakdown(str(tmp_path), 105.0)
-    total = math.sqrt(terms["reset"] ** 2 + terms["transfer"] ** 2 + terms["floating"] ** 2)
+    assert float(printed["noise_floating_ff"]) == 0.0
+    terms = noise.breakdown(str(tmp_path))
+    total = math.sqrt(terms["reset"] ** 2 + terms["transfer"] ** 2)
     assert float(printed["noise_ff"]) == pytest.approx(total, rel=1e-5)
 
 
@@ -816,6 +836,11 @@ def test_noise_island_step_writes_the_shares(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr("sys.argv", ["noise", "island", str(tmp_path)])
     noise.island_main()
     assert " = " not in capsys.readouterr().out
+    applied = noise.read_raw(str(tmp_path / noise.SHARES_FILE), noise.SHARES)
+    assert applied["share_c2"] == pytest.approx(745.0 / LOW_ISLAND_FF)
+    assert applied["share_c2x"] == 0.0
+    noise_run(tmp_path, shares=False, high=True)
+    noise.island_main()
     applied = noise.read_raw(str(tmp_path / noise.SHARES_FILE), noise.SHARES)
     assert applied["share_c2"] == pytest.approx(745.0 / ISLAND_FF)
     assert applied["share_c2x"] == pytest.approx(750.0 / ISLAND_FF)

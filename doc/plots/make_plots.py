@@ -489,7 +489,7 @@ def step_settling(jobs):
 def step_noise(jobs):
     breakdown = measure_function("measure.noise", "breakdown")
     out = run_bench("noise", ["ss_hot"], jobs, at=NOISE_AT)
-    terms = breakdown(run_folder(out, "noise", "ss_hot", at=NOISE_AT), float(NOISE_AT.split("=")[1]))
+    terms = breakdown(run_folder(out, "noise", "ss_hot", at=NOISE_AT))
     return [("noise.png", plot_noise, (terms,),
              {"note": "extracted core, ss_hot at 105 °C, noise bench"}, f"noise at ss_hot, {NOISE_AT}")]
 
