@@ -8,7 +8,7 @@ from measure.table import main_guard, report, run_folder
 DRIVERS = ["mass", "ref"]
 INNER_NODES = ["inb", "upb", "up", "down", "up_mid", "down_mid", "up_seen", "down_seen",
                "up_delay", "down_delay", "gate", "lift", "release", "pump_a", "pump_b", "top"]
-PULLDOWN = "@m.x{}.xpulldown.msky130_fd_pr__nfet_01v8[id]"
+TO_VSS = "i(vsense_{}_vss)"
 
 # p1 falls near 4 us and rises near 5 us
 FIRST_S = (3.9e-6, 4.9e-6)
@@ -98,18 +98,23 @@ def settle_ns(time, mass, ref, points, vr, end):
                      for values, final, start, stop, reference in cases)
 
 
-def shoot_through_ua(from_vr, pulldown):
-    """Largest current that flows through both switches of a driver at once, in uA."""
-    if len(from_vr) != len(pulldown) or not from_vr:
-        raise ValueError("need one pull-down current for each vr current")
-    return 1e6 * max(min(a, b) for a, b in zip(from_vr, pulldown))
+def shoot_through_ua(from_vr, to_vss):
+    """Largest current that leaves vr and reaches vss at once, in uA.
+
+    The drawn cell's devices are renamed, so the pull-down is sensed at the vss
+    pin, which also carries the logic's own edge currents. The figure is then an
+    upper bound of the current through both switches.
+    """
+    if len(from_vr) != len(to_vss) or not from_vr:
+        raise ValueError("need one vss current for each vr current")
+    return 1e6 * max(min(a, b) for a, b in zip(from_vr, to_vss))
 
 
 def main():
     folder = run_folder()
     names = ["time", "v(vdd)", "v(vr)"]
     for driver in DRIVERS:
-        names += [f"i(vsense_{driver})", PULLDOWN.format(driver)]
+        names += [f"i(vsense_{driver})", TO_VSS.format(driver)]
     common = wave.read_wrdata(os.path.join(folder, "driver.txt"), names)
     time = common["time"]
     end = time[-1]
@@ -142,7 +147,7 @@ def main():
     figures["vdd_v"] = vdd
 
     # overlap of the two switches
-    figures["shoot_ua"] = max(shoot_through_ua(common[f"i(vsense_{driver})"], common[PULLDOWN.format(driver)])
+    figures["shoot_ua"] = max(shoot_through_ua(common[f"i(vsense_{driver})"], common[TO_VSS.format(driver)])
                               for driver in DRIVERS)
     report(figures)
 

@@ -68,7 +68,11 @@ xrelease_lo release upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * neither of their devices holds them, which at ss_cold, where Vtn + |Vtp|
 * exceeds vdd, is part of every edge. Without the loads they rose 25 to
 * 41 mV above vdd there, and 13 mV with them.
-xinb_load inb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+* The drawn cell couples inb and upb to their neighbours as well, which took
+* them 16 mV and 18 mV above vdd at ss_cold with 20 fF on inb and no load on
+* upb, so inb carries 34 fF and upb 20 fF.
+xinb_load inb vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, holds inb against the drawn cell's coupling
+xupb_load upb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, holds upb against the drawn cell's coupling
 xup_seen_load up_seen vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 xdown_seen_load down_seen vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 xup_mid_load up_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
@@ -76,23 +80,5 @@ xdown_mid_load down_mid vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 * down is still high when the other driver's release pulls ref below vss
 * through the sensor, so it carries twice the load of the others.
 xdown_load down vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF
-
-* estimated wire loads, removed once the cell is drawn
-cw_inb inb vss 5f $ estimated wire load
-cw_down down vss 5f $ estimated wire load
-cw_down_mid down_mid vss 5f $ estimated wire load
-cw_up up vss 5f $ estimated wire load
-cw_up_mid up_mid vss 5f $ estimated wire load
-cw_upb upb vss 5f $ estimated wire load
-cw_up_delay up_delay vss 5f $ estimated wire load
-cw_up_seen up_seen vss 5f $ estimated wire load
-cw_down_delay down_delay vss 5f $ estimated wire load
-cw_down_seen down_seen vss 5f $ estimated wire load
-cw_gate gate vss 5f $ estimated wire load
-cw_top top vss 5f $ estimated wire load
-cw_lift lift vss 5f $ estimated wire load
-cw_release release vss 5f $ estimated wire load
-cw_pump_a pump_a vss 5f $ estimated wire load
-cw_pump_b pump_b vss 5f $ estimated wire load
 
 .ends excitation_driver
