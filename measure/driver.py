@@ -8,7 +8,7 @@ from measure.table import main_guard, report, run_folder
 DRIVERS = ["mass", "ref"]
 INNER_NODES = ["inb", "upb", "up", "down", "up_mid", "down_mid", "up_seen", "down_seen",
                "up_delay", "down_delay", "gate", "lift", "release", "pump_a", "pump_b", "top"]
-TO_VSS = "i(vsense_{}_vss)"
+PIN_CURRENTS = ["i(vsense_{})", "i(vsense_{}_out)", "i(vsense_{}_vss)"]
 
 # p1 falls near 4 us and rises near 5 us
 FIRST_S = (3.9e-6, 4.9e-6)
@@ -98,23 +98,24 @@ def settle_ns(time, mass, ref, points, vr, end):
                      for values, final, start, stop, reference in cases)
 
 
-def shoot_through_ua(from_vr, to_vss):
-    """Largest current that leaves vr and reaches vss at once, in uA.
+def shoot_through_ua(from_vr, to_out, to_vss):
+    """Largest current that can pass through both switches of a driver at once, in uA.
 
-    The drawn cell's devices are renamed, so the pull-down is sensed at the vss
-    pin, which also carries the logic's own edge currents. The figure is then an
-    upper bound of the current through both switches.
+    The drawn cell's devices are renamed, so the bench senses the pins. The
+    pull-down carries at most what vr delivers beyond the out pin, and at most
+    what leaves the vss pin. Both also hold other currents of the cell (the
+    bootstrap's and the logic's), so the figure is an upper bound.
     """
-    if len(from_vr) != len(to_vss) or not from_vr:
-        raise ValueError("need one vss current for each vr current")
-    return 1e6 * max(min(a, b) for a, b in zip(from_vr, to_vss))
+    if not len(from_vr) == len(to_out) == len(to_vss) or not from_vr:
+        raise ValueError("need one out and one vss current for each vr current")
+    return 1e6 * max(min(a, a - b, c) for a, b, c in zip(from_vr, to_out, to_vss))
 
 
 def main():
     folder = run_folder()
     names = ["time", "v(vdd)", "v(vr)"]
     for driver in DRIVERS:
-        names += [f"i(vsense_{driver})", TO_VSS.format(driver)]
+        names += [name.format(driver) for name in PIN_CURRENTS]
     common = wave.read_wrdata(os.path.join(folder, "driver.txt"), names)
     time = common["time"]
     end = time[-1]
@@ -147,7 +148,7 @@ def main():
     figures["vdd_v"] = vdd
 
     # overlap of the two switches
-    figures["shoot_ua"] = max(shoot_through_ua(common[f"i(vsense_{driver})"], common[TO_VSS.format(driver)])
+    figures["shoot_ua"] = max(shoot_through_ua(*(common[name.format(driver)] for name in PIN_CURRENTS))
                               for driver in DRIVERS)
     report(figures)
 

@@ -626,11 +626,13 @@ def test_driver_crossing_outside_the_window_fails():
 
 def test_driver_shoot_through_needs_both_switches():
     from_vr = [0.0, 5e-6, 1e-6, 0.0]
-    to_vss = [4e-6, 2e-6, 3e-6, 0.0]
-    assert driver.shoot_through_ua(from_vr, to_vss) == pytest.approx(2.0)
-    assert driver.shoot_through_ua(to_vss, from_vr) == pytest.approx(2.0)
+    to_out = [0.0, 2e-6, 0.0, 0.0]
+    to_vss = [4e-6, 4e-6, 3e-6, 0.0]
+    assert driver.shoot_through_ua(from_vr, to_out, to_vss) == pytest.approx(3.0)
+    assert driver.shoot_through_ua(from_vr, [0.0] * 4, to_vss) == pytest.approx(4.0)
+    assert driver.shoot_through_ua(to_vss, [0.0] * 4, from_vr) == pytest.approx(4.0)
     with pytest.raises(ValueError):
-        driver.shoot_through_ua(from_vr, to_vss[:2])
+        driver.shoot_through_ua(from_vr, to_out, to_vss[:2])
 
 
 # ota_ac
