@@ -352,8 +352,6 @@ foreach {name net width left} $loads {
 set load_right [lindex $jogs end 3]
 
 # shield each path from the next one up
-# The shield runs between the two jogs, rises between the two risers to just
-# under channel a, and drops to the strips between the two units.
 for {set k 0} {$k < $count - 1} {incr k} {
     lassign [lindex $jogs $k] to from jog right
     set next_to [lindex $jogs [expr {$k + 1}] 0]
