@@ -6,24 +6,27 @@ import re
 import sys
 import tomllib
 
-CONFIGURATIONS = ["hosta_charge", "ota", "sc_cmfb", "tg_switch", "cap_array"]
+CONFIGURATIONS = ["hosta_charge", "ota", "sc_cmfb", "tg_switch", "cap_array", "excitation_driver",
+                  "phase_generator"]
 BLOCKS = {"rows": ("<!-- rows: written by doc/rows.py", "<!-- end of rows -->"),
           "modes": ("<!-- modes: written by doc/rows.py", "<!-- end of modes -->")}
 MODE_KEYS = ("range", "period", "ibias")
 MODE_BENCHES = ("range_change",)
 
 VIEWS = {
-    "model": "model, parameters from the extracted core",
+    "model": "model, parameters from the extracted blocks",
     "ota_cm": "extracted OTA",
     "switch_ron": "extracted switch",
     "cap_values": "extracted array",
-    "phase": "schematic phase generator, extracted loads",
+    "phase": "extracted generator and loads",
     "ota": "drawn OTA, rest schematic",
     "sc_cmfb": "drawn CMFB, rest schematic",
     "tg_switch": "two drawn switches",
     "cap_array": "drawn array",
+    "excitation_driver": "drawn driver, rest schematic",
+    "phase_generator": "drawn generator, rest schematic",
 }
-CORE = "extracted core"
+CORE = "extracted blocks"
 
 
 def read_rows(root, configuration):
