@@ -79,4 +79,4 @@ def test_tables_split_the_rows_of_the_modes(tmp_path):
         rows.CONFIGURATIONS = old
     assert [line.split(" | ")[1] for line in plain[2:-2]] == ["gain"]
     assert [line.split(" | ")[1] for line in modes[2:-2]] == ["gain_x2"]
-    assert modes[2].endswith("| 1.22 | 1.46 mV/fF | ff_cold range=1 | extracted core | missed |")
+    assert modes[2].endswith("| 1.22 | 1.46 mV/fF | ff_cold range=1 | extracted blocks | missed |")
