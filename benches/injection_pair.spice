@@ -49,22 +49,24 @@ xreset_p a_p b_p p1e p1eb vdd 0 tg_switch
 xreset_n a_n b_n p1e p1eb vdd 0 tg_switch
 
 * input nodes
-* Each island holds what an OTA input carries in p1 of either range, since
-* C2X is reset to vcm with C2: C2 and C2X of 750 fF each, the sensor plate,
-* Cref and the stator parasitic of 1 pF each, and 250 fF for the OTA input
-* and its wire, 4.75 pF in all. The OTA input is 233 fF at 1 MHz in an .ac
-* run of the ota schematic at tt with its outputs held. vsense carries every
-* charge that the switch moves into it.
+* Each island holds what an OTA input carries when p1e falls in the low range:
+* C2 of 750 fF, the sensor plate, Cref and the stator parasitic of 1 pF each,
+* 250 fF for the OTA input and its wire, and C2X in series with its outer
+* plate, 4.08 pF in all. hold_x has released that plate before p1e falls, so
+* C2X counts only in series with the plate's own 85 fF (the noise bench's
+* probe of the extracted array and switches at tt), 76 fF. The OTA input is
+* 233 fF at 1 MHz in an .ac run of the ota schematic at tt with its outputs
+* held. vsense carries every charge that the switch moves into it.
 vsense_p b_p island_p 0
 xisland_p1 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-xisland_p2 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
+xisland_p2 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=6.01 l=6.01
 xisland_p3 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_p4 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_p5 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_p6 island_p 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 vsense_n b_n island_n 0
 xisland_n1 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
-xisland_n2 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=19.215 l=19.215
+xisland_n2 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=6.01 l=6.01
 xisland_n3 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_n4 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xisland_n5 island_n 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

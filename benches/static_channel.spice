@@ -25,6 +25,8 @@ xhold_p vcm c2p p1 p1b vdd vss tg_switch
 xhold_n vcm c2n p1 p1b vdd vss tg_switch
 xtransfer_p outn c2p p2 p2b vdd vss tg_switch
 xtransfer_n outp c2n p2 p2b vdd vss tg_switch
+* In the low range hold_x closes only for the short p1x pulse at the start of p1, so the C2X
+* outer plates float from its release, before p1e falls, to the next p1.
 xhold_xp vcm c2xp p1x p1xb vdd vss tg_switch
 xhold_xn vcm c2xn p1x p1xb vdd vss tg_switch
 xtransfer_xp outn c2xp p2x p2xb vdd vss tg_switch

@@ -72,8 +72,8 @@ proc reach {key x} {
 # mirrored about its own centre line. The outputs leave on the top edge in the
 # order of the switch row: p1e p1eb p1 p1b p2 p2b p1x p1xb p2x p2xb, then p2e.
 # clk, en and range enter on the bottom edge. The ramp capacitors stand in gaps of
-# the second front-end row and the phase2_b load at the end of the first,
-# both far from the output edge.
+# the second front-end row, and the phase2_b load and the hold_x pulse ramp in
+# the first, all far from the output edge.
 set stack {cF0 f1 cF1 f2 c0 r1 c1 r2 c2 r3 c3}
 set slice_pitch 15.44
 set level_pitch 0.7
@@ -88,7 +88,7 @@ set pairs {
     2 {in drive2_b split_a drive2_pass split_b drive2 pre_a pre_p2b pre_b pre_p2
        out_a p2b out_b p2 side 1 pre_a_size {0.6 1.45} pre_b_size {0.5 1.2} drive {2.5 7.5}}
     1x {in late1x split_a late1x_pass split_b late1x_b pre_a pre_p1x pre_b pre_p1xb
-        out_a p1x out_b p1xb side -1 pre_a_size {0.54 1.3} pre_b_size {0.5 1.2} drive {2.5 7.5}}
+        out_a p1x out_b p1xb side -1 pre_a_size {0.54 1.3} pre_b_size {0.5 1.26} drive {2.5 7.5}}
     2x {in drive2x_b split_a drive2x_pass split_b drive2x pre_a pre_p2xb pre_b pre_p2x
         out_a p2xb out_b p2x side 1 pre_a_size {0.6 1.45} pre_b_size {0.5 1.2} drive {2.5 7.5}}
 }
@@ -133,9 +133,21 @@ set front_rows {
         mp_phase2_en pfet 0.42 0.15 vdd en phase2_b
         mp_phase2_p1b pfet 0.42 0.15 phase2_b p1b vdd
         mp_phase2_load pfet 8.5 8.5 vdd phase2_b vdd
+        mp_ramp_cap pfet 4 4 vdd ramp vdd
+        mp_ramp_b pfet 1 0.15 ramp_b ramp vdd
+        mp_ramp_snap pfet 0.42 0.15 ramp ramp_b ramp_pull
+        mp_ramp_pull pfet 0.42 0.15 ramp_pull delay1 vdd
+        mp_done pfet 2.4 0.15 vdd ramp_b done
+        mp_range_b pfet 1 0.15 range_b range vdd
+        at 55.39
+        mn_range_b nfet 0.42 0.15 vss range range_b
+        mn_done nfet 1 0.15 done ramp_b vss
+        mn_ramp_b nfet 0.42 0.15 ramp_b ramp vss
+        mn_ramp nfet 0.42 0.15 vss delay1 ramp
         at 61.71
         mn_clk_b nfet 0.42 0.15 vss clk clk_b
         mp_clk_b pfet 1 0.15 clk_b clk vdd
+        mp_ramp pfet 0.42 10 ramp_pull vss ramp
     }
     f2 {
         at 2.21
@@ -154,12 +166,12 @@ set front_rows {
         mp_drive2_b pfet 2.4 0.15 drive2_b phase2 vdd
         mp_phase2 pfet 1 0.15 vdd phase2_b phase2
         at 42.4
-        mn_range_b nfet 0.42 0.15 range_b range vss
-        mn_late1x_range nfet 0.42 0.15 vss range_b late1x
+        mn_late1x_done nfet 1.4 0.15 vss done late1x_nstack
+        mn_late1x_range nfet 1.4 0.15 late1x_nstack range_b late1x
         mn_late1x_delay nfet 0.7 0.15 late1x delay1 vss
         mp_late1x_range pfet 3.84 0.15 late1x range_b late1x_stack
+        mp_late1x_done pfet 3.84 0.15 late1x_stack done late1x
         mp_late1x_delay pfet 3.84 0.15 late1x_stack delay1 vdd
-        mp_range_b pfet 1 0.15 vdd range range_b
         at 54.7
         mn_range_on nfet 0.42 0.15 vss range_b range_on
         mn_drive2x_range nfet 1.4 0.15 vss range_on drive2x_stack
@@ -185,12 +197,13 @@ dict for {tag pair} $pairs {
 # A level is s (lines of the row below) or g (gates of the row above) and
 # holds one net or several whose tracks never overlap.
 set channels [dict create \
-    cF0 {{g p2} {g en} {g clk_b} {g {phase1_b p1b phase2_b clk}}} \
-    cF1 {{s vss} {s vdd} {s {phase1 phase2_stack2 phase2_b clk_b}}
-         {s {phase1_stack phase1_pull phase2_stack1}} {g {phase1 phase2 clk}}
-         {g {phase1_b phase2_b range}} {g {phase1_buf range_b}} {g {delay1 range_on}} {g p2b} {g vss}} \
-    c0 [list {s vss} {s vdd} [list s $all(in)] {s {phase1_b delay1 phase2 range_b p2e}} \
-         {s {range_on strobe_mid}} {s {late1x_stack drive2x_stack}} [list g $all(in)] {g vss} {g vdd}] \
+    cF0 {{g {p2 ramp_b}} {g {en range}} {g clk_b} {g {phase1_b p1b phase2_b clk ramp}} {g delay1} {g vss}} \
+    cF1 {{s vss} {s vdd} {s {phase1 phase2_stack2 phase2_b clk_b done}}
+         {s {phase1_stack phase1_pull phase2_stack1 ramp}} {s ramp_pull} {s ramp_b} {s range_b}
+         {g {phase1 phase2 clk}} {g {phase1_b phase2_b done}} {g {phase1_buf range_b}} {g {delay1 range_on}}
+         {g p2b} {g vss}} \
+    c0 [list {s vss} {s vdd} [list s $all(in)] {s {phase1_b delay1 phase2 p2e}} \
+         {s {range_on strobe_mid}} {s {late1x_stack late1x_nstack drive2x_stack}} [list g $all(in)] {g vss} {g vdd}] \
     c1 [list {s vss} {s vdd} [list s $all(in)] [list s [concat $all(split_a) $all(split_b)]] \
          [list g $all(split_a)] {g vss} [list g $all(split_b)]] \
     c2 [list {s vss} {s vdd} [list s [concat $all(split_a) $all(split_b)]] \
@@ -204,9 +217,13 @@ set columns {
     phase1_b 6.0 {c0:s cF1:g cF0:g}
     phase1_buf 7.72 {cF1:g c0:s}
     delay1 19.9 {c0:s cF1:g}
+    delay1 47.5 {cF1:g cF0:g}
     phase2_b 31.0 {cF1:s cF1:g cF0:g}
     phase2 33.5 {c0:s cF1:g}
-    range_b 47.84 {c0:s cF1:g}
+    range_b 53.9 {cF1:s cF1:g}
+    ramp_b 49.0 {cF1:s cF0:g}
+    done 51.0 {cF1:s cF1:g}
+    ramp 58.0 {cF1:s cF0:g}
     range_on 60.14 {c0:s cF1:g}
     clk_b 61.3 {cF1:s cF0:g}
     clk 64.0 {cF0:g cF1:g}
@@ -226,7 +243,7 @@ set stubs {
 
 # List the ring ties of the front end, by ring side and net
 set front_ties {
-    f1 {2.29 vss 8.43 vdd 20.85 vss 26.99 vdd 61.71 vss 66.27 vdd}
+    f1 {2.29 vss 8.43 vdd 20.85 vss 26.99 vdd 45.51 vdd 56.97 vss 61.71 vss 66.27 vdd}
     f2 {3.79 vss 8.35 vdd 19.29 vss 23.85 vdd 34.79 vss 39.35 vdd 43.98 vss 51.7 vdd
         56.28 vss 64.0 vdd 68.58 vss 73.14 vdd}
 }
@@ -485,7 +502,7 @@ foreach {net x side} $spines {
 # the vss track on top of the channel below.
 set base [dict get $row_base f2]
 set vss_y [track_y cF1:g:vss]
-foreach {name net width x column rise} {cap_phase1 phase1 4.2 11.95 10.6 2.3 cap_delay1 delay1 4.5 26.3 19.9 2.45} {
+foreach {name net width x column rise} {cap_phase1 phase1 4.2 11.95 10.6 2.3 cap_delay1 delay1 4 26.3 19.9 2.45} {
     capacitor $name $width $x $base 0
     set y [expr {$base + $rise}]
     via3 $column $y
@@ -498,7 +515,7 @@ foreach {name net width x column rise} {cap_phase1 phase1 4.2 11.95 10.6 2.3 cap
 }
 
 # Bring the inputs to the bottom edge and p2e to the top edge
-foreach {net x key} {clk 64.0 cF0:g:clk en 16.0 cF0:g:en range 46.0 cF1:g:range} {
+foreach {net x key} {clk 64.0 cF0:g:clk en 16.0 cF0:g:en range 54.7 cF0:g:range} {
     set y [track_y $key]
     via2 $x $y
     reach $key $x

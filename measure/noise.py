@@ -77,9 +77,11 @@ def range_island(capacitances, high):
 
     In the high range hold_x holds the C2X outer plate at vcm in the reset
     phase, so the island holds the whole of C2X and the plate is driven. In
-    the low range hold_x and transfer_x never close, so the plate floats with
-    a fixed charge. The island then sees C2X only in series with the plate's
-    own capacitance, and no charge passes through it, so it has no share.
+    the low range hold_x closes only for a short pulse at the start of p1 and
+    transfer_x never closes, so the plate floats with a fixed charge from the
+    release of hold_x, before p1e falls, to the sample. The island then sees
+    C2X only in series with the plate's own capacitance, and no charge passes
+    through it, so it has no share.
     """
     extension, plate = capacitances["extension"], capacitances["floating"]
     if high:
@@ -276,8 +278,9 @@ def main():
     print(f"noise: reset part {parts['reset']:.4g} fF, transfer part {parts['transfer']:.4g} fF, "
           f"reset floor {floor:.4g} fF")
 
-    # The C2X plates sample no kT/C of their own: hold_x closes in every p1 of the high range,
-    # where its charge leaves with the transfer, and never closes in the low range.
+    # The C2X plates add no term of their own. In the high range the charge that hold_x leaves
+    # goes out with the transfer. In the low range hold_x opens before p1e, so the plate's charge,
+    # its kT/C and injection included, is the same when the islands freeze and at the sample.
     report({"noise_ff": parts["total"], "noise_reset_ff": parts["reset"],
             "noise_transfer_ff": parts["transfer"], "noise_floating_ff": 0.0,
             "noise_reset_floor_ff": floor, "noise_reset_ratio": parts["reset"] / floor})

@@ -6,11 +6,14 @@ from measure import wave
 from measure.table import main_guard, report, run_folder
 
 PHASES = ["p1", "p1b", "p1x", "p1xb", "p1e", "p1eb", "p2", "p2b", "p2x", "p2xb", "p2e"]
-RANGE_PHASES = ["p1x", "p1xb", "p2x", "p2xb"]
+RANGE_PHASES = ["p2x", "p2xb"]
 HOLD_START_S = 0.2e-6
 HOLD_STOP_S = 1.95e-6
 CYCLE_START_S = 2.5e-6
 CYCLE_STOP_S = 6.5e-6
+
+# Edges are clear of the rails this long after p1x falls and before p1e rises.
+REST_GUARD_S = 2e-9
 
 # each complement against its true output
 COMPLEMENTS = [
@@ -21,9 +24,11 @@ COMPLEMENTS = [
     ("t_p2b_fall", "t_p2_rise"),
     ("t_p2b_rise", "t_p2_fall"),
 ]
-RANGE_COMPLEMENTS = [
+PULSE_COMPLEMENTS = [
     ("t_p1xb_rise", "t_p1x_fall"),
     ("t_p1xb_fall", "t_p1x_rise"),
+]
+RANGE_COMPLEMENTS = PULSE_COMPLEMENTS + [
     ("t_p2xb_fall", "t_p2x_rise"),
     ("t_p2xb_rise", "t_p2x_fall"),
 ]
@@ -78,7 +83,7 @@ def range_high(time, level, vdd):
 
 
 def switching(high):
-    """Names of the phases that switch, with p1x, p1xb, p2x and p2xb only in the high range."""
+    """Names of the phases that switch, with p2x and p2xb only in the high range."""
     return [name for name in PHASES if high or name not in RANGE_PHASES]
 
 
@@ -86,6 +91,36 @@ def phase_crossings(time, phases, vdd, after):
     """First rise and fall of every given phase through vdd/2 after a given time, as t_NAME_EDGE."""
     return {f"t_{name}_{edge}": wave.crossing(time, values, vdd / 2, edge, after)
             for name, values in phases.items() for edge in ("rise", "fall")}
+
+
+def pulse_edges(time, phases, vdd, after):
+    """Edges of the first p1x pulse after a given time, with p1xb's, and the next fall of p1e.
+
+    In the low range p1x rises with p1 and falls a fixed delay later, and
+    hold_x must open before the reset switches do. A pulse that has not
+    ended, or no fall of p1e after it, is an error.
+    """
+    missing = [name for name in ("p1x", "p1xb", "p1e") if name not in phases]
+    if missing:
+        raise ValueError(f"no waveform for {', '.join(missing)}")
+    rise = wave.crossing(time, phases["p1x"], vdd / 2, "rise", after)
+    fall = wave.crossing(time, phases["p1x"], vdd / 2, "fall", rise)
+    return {"t_p1x_rise": rise, "t_p1x_fall": fall,
+            "t_p1xb_fall": wave.crossing(time, phases["p1xb"], vdd / 2, "fall", after),
+            "t_p1xb_rise": wave.crossing(time, phases["p1xb"], vdd / 2, "rise", rise),
+            "t_release": wave.crossing(time, phases["p1e"], vdd / 2, "fall", fall)}
+
+
+def pulse_ns(edges):
+    """Width of the p1x pulse and its lead over the next fall of p1e, in ns."""
+    missing = sorted({"t_p1x_rise", "t_p1x_fall", "t_release"} - set(edges))
+    if missing:
+        raise ValueError(f"no edge time for {', '.join(missing)}")
+    width = edges["t_p1x_fall"] - edges["t_p1x_rise"]
+    lead = edges["t_release"] - edges["t_p1x_fall"]
+    if width <= 0 or lead <= 0:
+        raise ValueError("p1x must rise, then fall, then p1e fall")
+    return {"p1x_width_ns": 1e9 * width, "p1x_lead_ns": 1e9 * lead}
 
 
 def intervals_ns(times, spans):
@@ -167,14 +202,19 @@ def main():
     report(levels)
 
     # phase crossings of the first cycle after en rises
+    # In the low range p1x is a pulse at the start of p1, and its edges are
+    # taken in the order of that pulse.
     active = switching(high)
     times = phase_crossings(time, {name: phases[name] for name in active}, vdd, CYCLE_START_S)
+    if not high:
+        pulse = pulse_edges(time, phases, vdd, CYCLE_START_S)
+        times.update(pulse)
     order = ["t_p1e_fall", "t_p1_fall", "t_p2_rise", "t_p2e_rise", "t_p2e_fall", "t_p2_fall",
              "t_p1e_rise", "t_p1_rise", "t_p1b_rise", "t_p1b_fall", "t_p1eb_rise", "t_p1eb_fall",
              "t_p2b_fall", "t_p2b_rise"]
+    order += ["t_p1x_fall", "t_p1x_rise", "t_p1xb_rise", "t_p1xb_fall"]
     if high:
-        order += ["t_p1x_fall", "t_p1x_rise", "t_p1xb_rise", "t_p1xb_fall",
-                  "t_p2x_rise", "t_p2x_fall", "t_p2xb_fall", "t_p2xb_rise"]
+        order += ["t_p2x_rise", "t_p2x_fall", "t_p2xb_fall", "t_p2xb_rise"]
     report({name: times[name] for name in order})
 
     # every switching edge, 10 % to 90 %
@@ -190,16 +230,22 @@ def main():
     report({"idd": idd})
 
     figures = relations_ns(times)
-    pairs = COMPLEMENTS + RANGE_COMPLEMENTS if high else COMPLEMENTS
+    pairs = COMPLEMENTS + RANGE_COMPLEMENTS if high else COMPLEMENTS + PULSE_COMPLEMENTS
     figures["skew_max_ns"] = skew_max_ns(times, pairs)
     figures["pair_skew_ps"] = 1e3 * figures["skew_max_ns"]
     if high:
         figures.update(range_alignment_ns(times))
     else:
-        # check that the range pairs sit at their rails through the whole run
-        for true in ("p1x", "p2x"):
-            figures[f"{true}_idle_mv"] = range_idle_mv(time, phases, data["v(vdd)"], time[0], time[-1], true)
-            figures[f"{true}_idle_ok"] = 1 if figures[f"{true}_idle_mv"] < 1e3 * 0.1 * vdd else 0
+        figures.update(pulse_ns(pulse))
+
+        # check that p2x idles through the whole run and p1x from its pulse to the next p1
+        supply = data["v(vdd)"]
+        figures["p2x_idle_mv"] = range_idle_mv(time, phases, supply, time[0], time[-1], "p2x")
+        rest_stop = wave.crossing(time, phases["p1e"], vdd / 2, "rise", pulse["t_p1x_fall"]) - REST_GUARD_S
+        figures["p1x_rest_mv"] = range_idle_mv(time, phases, supply, pulse["t_p1x_fall"] + REST_GUARD_S,
+                                               rest_stop, "p1x")
+        for name in ("p2x_idle", "p1x_rest"):
+            figures[f"{name}_ok"] = 1 if figures[f"{name}_mv"] < 1e3 * 0.1 * vdd else 0
     figures["edge_max_ns"] = 1e9 * max(edges)
     figures["overshoot_mv"] = overshoot_mv(time, phases, data["v(vdd)"], CYCLE_START_S, CYCLE_STOP_S)
     figures["idd_ua"] = 1e6 * idd

@@ -24,7 +24,9 @@ xtransfer_p outn c2p p2 p2b vdd vss tg_switch
 xtransfer_n outp c2n p2 p2b vdd vss tg_switch
 
 * outer plates of C2X: vcm in p1, output in p2 of the high range
-* In the low range p1x and p2x stay low, so c2xp and c2xn float and C2X keeps its charge.
+* In the low range p1x is a short pulse at the start of every p1 and p2x stays low, so c2xp and
+* c2xn are reset to vcm while the reset switches hold the islands and float from the fall of
+* p1x to the next p1.
 xhold_xp vcm c2xp p1x p1xb vdd vss tg_switch
 xhold_xn vcm c2xn p1x p1xb vdd vss tg_switch
 xtransfer_xp outn c2xp p2x p2xb vdd vss tg_switch

@@ -64,7 +64,7 @@ xmp_cancel_p1eb p1eb pre_p1e p1eb vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.
 * before the closing reset switches pull the stators and the reference below vss, or its oxide sees more than vdd.
 xmn_delay1 delay1 phase1_buf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ p1 rises 0.3 ns after p1e at ff_cold
 xmp_delay1 delay1 phase1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, sets the p1e lead
-xcap_delay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 40 fF, 1.7 ns lead at ff
+xcap_delay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF beside the hold_x ramp gates, 2.8 ns lead at ff_cold as drawn
 xmn_late1 late1 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ drives the split
 xmp_late1 late1 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the split
 
@@ -179,15 +179,37 @@ xmp_cancel_p2x p2x pre_p2xb p2x vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.17
 xmn_cancel_p2xb p2xb pre_p2x p2xb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2xb
 xmp_cancel_p2xb p2xb pre_p2x p2xb vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ as xmp_p2xb
 
-* Gate late1 with range
-* late1x is NOR(delay1, range_b) and feeds a copy of the p1 pair's chain, so p1x and p1xb keep the
-* alignment of every other pair. In the low range late1x stays low, which holds p1x at vss and p1xb at vdd.
-* The delay1 device sits at vdd. With range_b's device there instead, the stack lost to the split's latch
-* at ss_cold and p1x rose 1.8 ns after p1.
+* Time the hold_x pulse
+* ramp is held at vss while delay1 is high and charges through the long PMOS from the start of
+* p1, so done rises a fixed time into p1 and falls once delay1 has risen at its end. delay1
+* rather than p1b drives the ramp, so the p1 pair's lines carry no extra load, and late1x is held
+* low by delay1 before done falls. The snap device ends the slow crossing of the first inverter,
+* and it hangs from ramp_pull, which delay1 cuts off, so it never fights the pull-down.
+xmp_ramp_pull ramp_pull delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switch only
+xmp_ramp ramp vss ramp_pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1.1 uA at tt, the longest beside the clock inverter
+xmp_ramp_snap ramp ramp_b ramp_pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, far stronger than the ramp device
+xmn_ramp ramp delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, empties the ramp within a few ns
+* The ramp capacitor is a PMOS gate, inverted only below vdd - |Vtp|. It loses its inversion
+* charge near the trip point at the slow corners, which narrows the spread of the pulse.
+xmp_ramp_cap vdd ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 130 fF inverted, 116 ns pulse at tt as drawn
+xmn_ramp_b ramp_b ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ramp
+xmp_ramp_b ramp_b ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, light load on the ramp
+xmn_done done ramp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two gates of the late1x stage
+xmp_done done ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives two gates of the late1x stage
+
+* Gate late1 with range and done
+* late1x is NOT(delay1 OR (done AND range_b)) and feeds a copy of the p1 pair's chain, so p1x
+* and p1xb keep the alignment of every other pair. In the high range it follows late1. In the
+* low range done ends p1x early in every p1, so hold_x opens while the reset switches still hold
+* the islands. The delay1 device sits at vdd. With range_b's device there instead, the stack
+* lost to the split's latch at ss_cold and p1x rose 1.8 ns after p1. In the NMOS stack range_b's
+* device sits at late1x, so that done's edges in the high range move only the inner node.
 xmn_late1x_delay late1x delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ as xmn_late1
-xmn_late1x_range late1x range_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static hold, least drain load on late1x
-xmp_late1x_delay late1x_stack delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ series pair, p1x within 0.12 ns of p1 at every corner
-xmp_late1x_range late1x range_b late1x_stack vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ series pair, p1x within 0.12 ns of p1 at every corner
+xmn_late1x_range late1x range_b late1x_nstack vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ series pair, twice xmn_late1x_delay
+xmn_late1x_done late1x_nstack done vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ series pair, twice xmn_late1x_delay
+xmp_late1x_delay late1x_stack delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ series pair, p1x within 0.22 ns of p1 at every corner
+xmp_late1x_range late1x range_b late1x_stack vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ series pair, p1x within 0.22 ns of p1 at every corner
+xmp_late1x_done late1x done late1x_stack vdd sky130_fd_pr__pfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ as xmp_late1x_range, the same rise in the low range
 
 * Split late1x
 xmn_late1x_b late1x_b late1x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmn_late1_b
@@ -198,10 +220,10 @@ xmn_latch_1x_pass late1x_pass late1x_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=
 xmp_latch_1x_pass late1x_pass late1x_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_1_pass
 xmn_latch_1x_b late1x_b late1x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmn_latch_1_b
 xmp_latch_1x_b late1x_b late1x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xmp_latch_1_b
-xmn_pre_p1x pre_p1x late1x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ 8 % over pre_p1xb, the pass half is the slower
-xmp_pre_p1x pre_p1x late1x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 8 % over pre_p1xb, the pass half is the slower
+xmn_pre_p1x pre_p1x late1x_pass vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66 $ 8 % over pre_p1b, the pass half is the slower
+xmp_pre_p1x pre_p1x late1x_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 8 % over pre_p1b, the pass half is the slower
 xmn_pre_p1xb pre_p1xb late1x_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xmn_pre_p1b
-xmp_pre_p1xb pre_p1xb late1x_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as xmp_pre_p1b
+xmp_pre_p1xb pre_p1xb late1x_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 5 % over pre_p1b, p1xb fell late on the rise of p1x
 
 * Drive p1x and p1xb
 xmn_p1x p1x pre_p1x vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as xmn_p2x, two switches

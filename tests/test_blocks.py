@@ -320,7 +320,7 @@ def _phase_waves(time, vdd=1.8):
 
 def _phase_time():
     coarse = [k * 20e-9 for k in range(331)]
-    fine = [2.99e-6 + k * 0.01e-9 for k in range(4000)] + [3.99e-6 + k * 0.01e-9 for k in range(4000)]
+    fine = [start + k * 0.01e-9 for start in (2.99e-6, 3.99e-6, 4.11e-6, 4.99e-6, 5.99e-6) for k in range(4000)]
     return sorted(set(coarse) | set(fine))
 
 
@@ -392,9 +392,12 @@ def test_phase_range_pin_high_low_or_refused():
     time = [k * 1e-9 for k in range(10)]
     assert phase.range_high(time, [1.79] * 10, 1.8) is True
     assert phase.range_high(time, [0.01] * 10, 1.8) is False
-    for name in ("p1x", "p1xb", "p2x", "p2xb"):
+    for name in ("p2x", "p2xb"):
         assert name in phase.switching(True)
         assert name not in phase.switching(False)
+    for name in ("p1x", "p1xb"):
+        assert name in phase.switching(True)
+        assert name in phase.switching(False)
     with pytest.raises(ValueError):
         phase.range_high(time, [0.9] * 10, 1.8)
     with pytest.raises(ValueError):
@@ -477,32 +480,108 @@ def _edge_pair(time, rise, fall, vdd=1.8):
     return pulse, [vdd - value for value in pulse]
 
 
-def _write_phase_run(folder, range_level, p2x_switches, complement_lag=40e-12, p1x_switches=None,
-                     p1x_complement_lag=30e-12):
-    """phase.txt with the edges of PHASE_EDGES, p2x 0.3 ns early on its rise and 50 ps late on its fall,
-    and p1x 80 ps late on its fall and 0.2 ns early on its rise.
+PULSE_RISE_S = 4.0178e-6
+PULSE_FALL_S = 4.1178e-6
+RELEASE_S = 5.002e-6
 
-    p1x switches with p2x unless p1x_switches says otherwise.
+
+def _pulse_waves(time, rise_lag=30e-12, fall_lag=-20e-12, fall=PULSE_FALL_S, vdd=1.8):
+    """A p1x pulse of the low range and p1xb, whose fall lags p1x's rise and whose rise lags p1x's fall."""
+    pulse, _ = _edge_pair(time, PULSE_RISE_S, fall, vdd)
+    late, _ = _edge_pair(time, PULSE_RISE_S + rise_lag, fall + fall_lag, vdd)
+    return pulse, [vdd - value for value in late]
+
+
+def _next_reset(waves, time, vdd=1.8):
+    """p1e and p1eb with one more cycle: p1e falls again at RELEASE_S and rises 1.015 us later."""
+    second, _ = _edge_pair(time, RELEASE_S, RELEASE_S + 1.015e-6, vdd)
+    waves["p1e"] = [value - high for value, high in zip(waves["p1e"], second)]
+    waves["p1eb"] = [vdd - value for value in waves["p1e"]]
+
+
+def _write_phase_run(folder, range_level, p2x_switches, complement_lag=40e-12, p1x_shape=None,
+                     p1x_complement_lag=30e-12, pulse_lags=(30e-12, -20e-12)):
+    """phase.txt with the edges of PHASE_EDGES, p2x 0.3 ns early on its rise and 50 ps late on its fall.
+
+    p1x_shape is "p1" (80 ps late on its fall and 0.2 ns early on its rise),
+    "pulse" (the low range's pulse of _pulse_waves) or "static", and follows
+    the range pin unless given.
     """
     time = _phase_time()
     waves = _phase_waves(time)
+    _next_reset(waves, time)
     if p2x_switches:
         waves["p2x"], _ = _edge_pair(time, 3.0187e-6, 4.00405e-6)
         late_fall, _ = _edge_pair(time, 3.0187e-6 + complement_lag, 4.00404e-6)
         waves["p2xb"] = [1.8 - value for value in late_fall]
     else:
         waves["p2x"], waves["p2xb"] = [0.0] * len(time), [1.8] * len(time)
-    if p2x_switches if p1x_switches is None else p1x_switches:
+    shape = p1x_shape or ("p1" if range_level > 0.9 else "pulse")
+    if shape == "p1":
         low, _ = _edge_pair(time, 3.00508e-6, 4.0178e-6)
         waves["p1x"] = [1.8 - value for value in low]
         late, _ = _edge_pair(time, 3.00508e-6 + p1x_complement_lag, 4.0178e-6 + p1x_complement_lag)
         waves["p1xb"] = late
+    elif shape == "pulse":
+        waves["p1x"], waves["p1xb"] = _pulse_waves(time, *pulse_lags)
     else:
         waves["p1x"], waves["p1xb"] = [0.0] * len(time), [1.8] * len(time)
     columns = {f"v({name})": waves[name] for name in phase.PHASES}
     columns.update({"v(range)": [range_level] * len(time), "v(vdd)": [1.8] * len(time),
                     "i(vsense)": [-2e-6] * len(time)})
     write_wrdata(folder / "phase.txt", ("time", time), columns)
+
+
+def test_phase_pulse_width_and_lead():
+    time = _phase_time()
+    waves = _phase_waves(time)
+    _next_reset(waves, time)
+    waves["p1x"], waves["p1xb"] = _pulse_waves(time)
+    edges = phase.pulse_edges(time, waves, 1.8, 2.5e-6)
+    assert edges["t_p1x_rise"] == pytest.approx(PULSE_RISE_S, abs=1e-12)
+    assert edges["t_p1xb_fall"] == pytest.approx(PULSE_RISE_S + 30e-12, abs=1e-12)
+    assert edges["t_p1xb_rise"] == pytest.approx(PULSE_FALL_S - 20e-12, abs=1e-12)
+    figures = phase.pulse_ns(edges)
+    assert figures["p1x_width_ns"] == pytest.approx(100.0, abs=1e-3)
+    assert figures["p1x_lead_ns"] == pytest.approx(884.2, abs=1e-3)
+
+
+def test_phase_pulse_skew_worst_edge_in_both_orders():
+    pairs = phase.COMPLEMENTS + phase.PULSE_COMPLEMENTS
+    times = {name: 0.0 for pair in pairs for name in pair}
+    times["t_p1xb_fall"], times["t_p1xb_rise"] = 44e-12, -12e-12
+    assert phase.skew_max_ns(times, pairs) == pytest.approx(0.044)
+    times["t_p1xb_fall"], times["t_p1xb_rise"] = 12e-12, -44e-12
+    assert phase.skew_max_ns(times, pairs) == pytest.approx(0.044)
+    assert phase.skew_max_ns(times) == pytest.approx(0.0)
+
+
+def test_phase_pulse_refuses_a_pulse_that_does_not_end_or_a_late_release():
+    time = _phase_time()
+    waves = _phase_waves(time)
+    _next_reset(waves, time)
+    waves["p1x"], waves["p1xb"] = _pulse_waves(time, fall=7e-6)
+    with pytest.raises(ValueError):
+        phase.pulse_edges(time, waves, 1.8, 2.5e-6)
+    waves = _phase_waves(time)
+    waves["p1x"], waves["p1xb"] = _pulse_waves(time)
+    with pytest.raises(ValueError):
+        phase.pulse_edges(time, waves, 1.8, 2.5e-6)
+    del waves["p1xb"]
+    with pytest.raises(ValueError):
+        phase.pulse_edges(time, waves, 1.8, 2.5e-6)
+
+
+def test_phase_pulse_figures_refuse_missing_or_disordered_edges():
+    edges = {"t_p1x_rise": 4.0e-6, "t_p1x_fall": 4.1e-6, "t_release": 5.0e-6}
+    assert phase.pulse_ns(edges)["p1x_lead_ns"] == pytest.approx(900.0)
+    with pytest.raises(ValueError):
+        phase.pulse_ns({**edges, "t_p1x_fall": 3.9e-6})
+    with pytest.raises(ValueError):
+        phase.pulse_ns({**edges, "t_release": 4.05e-6})
+    del edges["t_release"]
+    with pytest.raises(ValueError):
+        phase.pulse_ns(edges)
 
 
 def test_phase_command_in_the_high_range(tmp_path, monkeypatch, capsys):
@@ -534,12 +613,21 @@ def test_phase_command_in_the_low_range(tmp_path, monkeypatch, capsys):
     _write_phase_run(tmp_path, 0.0, False)
     run_main(phase, tmp_path, monkeypatch)
     figures = printed(capsys)
+    assert figures["p1x_width_ns"] == [pytest.approx(100.0, abs=1e-3)]
+    assert figures["p1x_lead_ns"] == [pytest.approx(884.2, abs=1e-3)]
     assert figures["p2x_idle_mv"] == [pytest.approx(0.0)]
     assert figures["p2x_idle_ok"] == [1]
-    assert figures["p1x_idle_mv"] == [pytest.approx(0.0)]
-    assert figures["p1x_idle_ok"] == [1]
-    assert figures["pair_skew_ps"] == [pytest.approx(0.0, abs=0.5)]
+    assert figures["p1x_rest_mv"] == [pytest.approx(0.0)]
+    assert figures["p1x_rest_ok"] == [1]
+    assert figures["pair_skew_ps"] == [pytest.approx(30.0, abs=0.5)]
     assert "p2x_rise_lag_ns" not in figures and "gap12x_ns" not in figures
+
+
+@pytest.mark.parametrize("lags, worst", [((45e-12, -10e-12), 45.0), ((10e-12, -46e-12), 46.0)])
+def test_phase_command_takes_both_edges_of_the_pulse_into_the_skew(tmp_path, monkeypatch, capsys, lags, worst):
+    _write_phase_run(tmp_path, 0.0, False, pulse_lags=lags)
+    run_main(phase, tmp_path, monkeypatch)
+    assert printed(capsys)["pair_skew_ps"] == [pytest.approx(worst, abs=0.5)]
 
 
 def test_phase_command_shows_p2x_switching_in_the_low_range(tmp_path, monkeypatch, capsys):
@@ -550,13 +638,30 @@ def test_phase_command_shows_p2x_switching_in_the_low_range(tmp_path, monkeypatc
     assert figures["p2x_idle_ok"] == [0]
 
 
-def test_phase_command_shows_p1x_switching_in_the_low_range(tmp_path, monkeypatch, capsys):
-    _write_phase_run(tmp_path, 0.0, False, p1x_switches=True)
+def test_phase_command_shows_p1x_rising_again_in_p2(tmp_path, monkeypatch, capsys):
+    _write_phase_run(tmp_path, 0.0, False)
+    path = tmp_path / "phase.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(p1x)")
+    for number, line in enumerate(lines[1:], start=1):
+        fields = line.split()
+        if 5.5e-6 < float(fields[0]) < 5.6e-6:
+            fields[column] = "3.0e-01"
+            lines[number] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
     run_main(phase, tmp_path, monkeypatch)
     figures = printed(capsys)
-    assert figures["p1x_idle_mv"] == [pytest.approx(1800.0)]
-    assert figures["p1x_idle_ok"] == [0]
+    assert figures["p1x_rest_mv"] == [pytest.approx(300.0)]
+    assert figures["p1x_rest_ok"] == [0]
     assert figures["p2x_idle_ok"] == [1]
+
+
+@pytest.mark.parametrize("shape", ["static", "p1"])
+def test_phase_command_fails_without_a_pulse_in_the_low_range(tmp_path, monkeypatch, shape):
+    _write_phase_run(tmp_path, 0.0, False, p1x_shape=shape)
+    with pytest.raises(SystemExit) as stop:
+        run_main(phase, tmp_path, monkeypatch)
+    assert stop.value.code == 1
 
 
 @pytest.mark.parametrize("range_level, p2x_switches", [(1.8, False), (0.9, True)])
@@ -567,12 +672,21 @@ def test_phase_command_fails_on_a_dead_p2x_or_a_floating_pin(tmp_path, monkeypat
     assert stop.value.code == 1
 
 
-def test_phase_command_fails_without_the_range_pin(tmp_path, monkeypatch):
-    _write_phase_run(tmp_path, 1.8, True)
+def _garble_a_field(text):
+    lines = text.splitlines()
+    lines[5] = lines[5].replace(" ", " x", 1)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("range_level, edit", [(1.8, lambda text: text.replace("v(range)", "v(other)", 1)),
+                                               (0.0, _garble_a_field)])
+def test_phase_command_fails_on_a_broken_record(tmp_path, monkeypatch, range_level, edit):
+    _write_phase_run(tmp_path, range_level, range_level > 0.9)
     path = tmp_path / "phase.txt"
-    path.write_text(path.read_text().replace("v(range)", "v(other)", 1))
-    with pytest.raises(SystemExit):
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(SystemExit) as stop:
         run_main(phase, tmp_path, monkeypatch)
+    assert stop.value.code == 1
 
 
 # switch_ron
