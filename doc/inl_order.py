@@ -77,8 +77,8 @@ def main():
     rows = []
     for range_suffix, range_words in RANGES:
         for corner, words in CORNERS:
-            forward = read_points(run_folder(spec, corner, "1", range_suffix))
-            reverse = read_points(run_folder(spec, corner, "-1", range_suffix))
+            forward = read_points(run_folder(spec, corner, "1.0", range_suffix))
+            reverse = read_points(run_folder(spec, corner, "-1.0", range_suffix))
             rows.append((range_words, corner, words, split_orders(forward, reverse)))
 
     lines = [

@@ -23,7 +23,7 @@ ERROR = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
 # PATH:NET,NET for the kit devices placed directly in PATH that touch a net.
 # A group without selectors holds every device that no other group holds.
 GROUPS = [
-    ("hold_x", "hold_xp and hold_xn, vcm to the C2X outer plates on p1",
+    ("hold_x", "hold_xp and hold_xn, vcm to the C2X outer plates on p1x",
      ["xbench.xdut.xhold_xp", "xbench.xdut.xhold_xn"]),
     ("c2x", "the twelve C2X units", ["xbench.xdut.xcaps:c2xp,c2xn"]),
     ("reset", "reset_p and reset_n", ["xbench.xdut.xreset_p", "xbench.xdut.xreset_n"]),
