@@ -3,7 +3,7 @@ Noise of the channel
 
 The noise row is estimated from two .noise runs of the channel held in one phase (benches/noise.spice). The reset run gives the differential island charge that the opening reset switches freeze, and the transfer run gives the differential output noise at the sampling instant. Both are referred to ΔC through the sensitivity 2·vr/C2 and added in power. The band below fs/10 is left out, because the double sampling removes it. C2, Cref and the island capacitance are measured at the ports of an array, an OTA at its operating point and an open reset switch in the same deck, so a drawn cell brings its extracted capacitance. The bench also prints the reset part against its kT/C floor, √(2kT·C_island)/(2·vr), as noise_reset_ratio.
 
-With the range extension the island also holds C2X, which hold_x keeps at vcm through every p1. In the high range C2X joins C2 in the transfer phase, and the transfer part is referred through 2·vr/(C2 + C2X). In the low range the C2X outer plates float from the fall of p1, so the kT/C that hold_x leaves on each of them when it opens, after the island is frozen, is a third term: the share C2X/(C2X + Cplate) of that charge reaches C2, where Cplate is the plate's own capacitance, probed at the array's port with two open switches and the wire estimate added. In the CI run of commit 3a5b0e8 at ss_hot and 105 °C the low range reads 0.225 fF (reset 0.199, transfer 0.095, floating C2X 0.046) and the high range 0.240 fF (transfer 0.134). The attempts below were made before the extension.
+With the range extension hold_x resets the C2X outer plates to vcm. In the high range it runs on p1x, which equals p1, so C2X is on the island when p1e freezes it, and C2X joins C2 in the transfer phase, where the transfer part is referred through 2·vr/(C2 + C2X). In the low range p1x is a pulse of 73 ns to 184 ns at the start of every p1, so hold_x opens while the reset switches still hold the island, and each outer plate then floats with a fixed charge until the next p1. The island therefore sees C2X only in series with its plate (the array's bottom plate, two open switches and the wire), and the kT/C and injection that hold_x leaves on the plate are part of the frozen charge, so they cancel at the sample and add no term of their own. Before the pulse, hold_x opened at the fall of p1, after the island was frozen, and its kT/C on the floating plates was a third term. The attempts below were made before the extension.
 
 The reset and transfer loops are single-pole, so the noise that they sample falls with the capacitance at the OTA output and not with the OTA's gm. Inside the OTA the input pair gives about half the noise power, the PMOS top units a fifth, the sinks a tenth and the pair's flicker noise above fs/10 most of the rest (per-device contributions of a .noise run at ss_hot). The OTA therefore carries a 3 pF MIM load on each output, and its inner changes only keep the top and sink share low without losing headroom.
 
